@@ -1,0 +1,1 @@
+"""Measurements and models for the nascent-clock sub-sampling clock multiplier."""
