@@ -182,7 +182,8 @@ def step_figures(offsets_per_cycle, step_index, band=0.02, final_cycles=8, befor
 
     offsets_per_cycle holds the output's mean timing in each reference cycle; the input
     steps at the start of cycle step_index. The response is read against its own mean
-    before the step and over the last final_cycles cycles.
+    before the step and over the last final_cycles cycles. settle_cycles counts the
+    cycles from the step until the response stays within band of its final value.
     """
     offsets = np.asarray(offsets_per_cycle, dtype=float)
     if step_index < before_cycles or offsets.size < step_index + final_cycles + 1:
@@ -197,7 +198,8 @@ def step_figures(offsets_per_cycle, step_index, band=0.02, final_cycles=8, befor
     response = (offsets[step_index:] - before) / size
     outside = np.nonzero(np.abs(response - 1) > band)[0]
     settle = int(outside[-1] + 1) if outside.size else 0
-    if outside.size and outside[-1] >= response.size - final_cycles:
-        raise MeasurementError("the response had not settled before its final cycles")
+    # A response still outside the band within its own final cycles has not settled in
+    # the run; its settling figure is then only a lower bound, and settled says so.
+    settled = not (outside.size and outside[-1] >= response.size - final_cycles)
     overshoot = max(0.0, float(np.max(response) - 1)) * 100
-    return {"settle_cycles": settle, "overshoot_pct": overshoot, "step_s": size}
+    return {"settle_cycles": settle, "settled": int(settled), "overshoot_pct": overshoot, "step_s": size}

@@ -150,6 +150,7 @@ def step_figures(path, vdd):
     figures = measure.step_figures(per_cycle, STEP_CYCLE)
     return {
         "settle_cycles": figures["settle_cycles"],
+        "step_settled": figures["settled"],
         "overshoot_pct": figures["overshoot_pct"],
         "step_ps": figures["step_s"] * 1e12,
         "prestep_period_error_pct": error,

@@ -155,10 +155,22 @@ def test_step_figures_of_a_known_second_order_response(size):
     assert figures["settle_cycles"] == outside[-1] + 1
 
 
-def test_step_that_never_settles_fails():
-    offsets, _ = second_order(30, 10, zeta=0.05, natural_cycles=6.0)
+def test_step_that_never_settles_is_flagged_as_a_lower_bound():
+    offsets, response = second_order(30, 10, zeta=0.05, natural_cycles=6.0)
+    figures = measure.step_figures(offsets, 10)
+    assert figures["settled"] == 0
+    assert figures["settle_cycles"] >= 20 - 8
+
+
+def test_settled_step_is_flagged_settled():
+    offsets, _ = second_order(60, 10)
+    assert measure.step_figures(offsets, 10)["settled"] == 1
+
+
+def test_step_with_no_cycles_before_it_fails():
+    offsets, _ = second_order(40, 2)
     with pytest.raises(measure.MeasurementError):
-        measure.step_figures(offsets, 10)
+        measure.step_figures(offsets, 2)
 
 
 def test_edge_offsets_follow_a_delay():

@@ -1,0 +1,89 @@
+nascent-clock reference buffer timing from a 50 ohm sine
+.param period=31.25n
+.param ten={3*period + 22n}
+
+* supplies
+vsupply vdd 0 {vdd}
+vrefbuf vdd vdd_refbuf 0
+
+* 32 MHz sine, 1.0 Vpp open-circuit, through the source's own 50 ohm
+vsource ref_src 0 sin(0 0.5 32meg 0 0 0)
+rsource ref_src ref_in 50
+cwire_ref_in ref_in 0 5f
+
+* cp_en from a standard-cell buffer, asserted in the low half of cycle 3
+ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
+xen_drive en_src 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_1
+
+xdut vdd_refbuf 0 ref_in ck ckb pulse ref_clk cp_en refbuf
+
+* wire
+cwire_ck ck 0 6f
+cwire_ckb ckb 0 6f
+cwire_pulse pulse 0 6f
+cwire_ref_clk ref_clk 0 4f
+cwire_cp_en cp_en 0 5f
+
+* sampler load: two sides of series R, pass gate and 100 fF hold cap
+xhalf_top vdd half 0 sky130_fd_pr__res_high_po w=0.35 l=20
+xhalf_bottom half 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
+xseries_p half track_p 0 sky130_fd_pr__res_high_po w=0.35 l=4
+xseries_n half track_n 0 sky130_fd_pr__res_high_po w=0.35 l=4
+xpass_np track_p ck hold_p 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass_pp track_p ckb hold_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpass_nn track_n ck hold_n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpass_pn track_n ckb hold_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xhold_p hold_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xhold_n hold_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* transconductor load on pulse: its complement inverter and the switch gates
+xload_inv_p load_pulseb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xload_inv_n load_pulseb pulse 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xload_switch_n half pulse half 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload_dummy_p half pulse half vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* band-search load on ref_clk
+xref_clk_load ref_clk 0 0 vdd vdd ref_clk_buf sky130_fd_sc_hd__buf_1
+
+.save v(ref_in) v(ck) v(ckb) v(pulse) v(ref_clk) v(vdd) i(vrefbuf)
+
+.control
+tran 10p 312.5n
+
+let half_supply = v(vdd)[0] / 2
+let supply = v(vdd)[0]
+
+* no pulse while cp_en is low (cycles 0 to 3)
+meas tran pulse_max_off max v(pulse) from=5n to=110n
+let pulse_off = pulse_max_off lt half_supply
+
+* sampling instant of cycle 7: ck falling and ckb rising
+let cycle_start = 7 * 31.25e-9 - 10e-9
+meas tran t_ck_fall when v(ck)=$&half_supply fall=1 td=$&cycle_start
+meas tran t_ckb_rise when v(ckb)=$&half_supply rise=1 td=$&cycle_start
+let t_sample = (t_ck_fall + t_ckb_rise) / 2
+let ck_skew_ps = (t_ckb_rise - t_ck_fall) * 1e12
+
+* pulse of cycle 7
+meas tran t_pulse_rise when v(pulse)=$&half_supply rise=1 td=$&cycle_start
+meas tran t_pulse_fall when v(pulse)=$&half_supply fall=1 td=$&cycle_start
+let pulse_delay_ns = (t_pulse_rise - t_sample) * 1e9
+let pulse_width_ns = (t_pulse_fall - t_pulse_rise) * 1e9
+
+* ref_clk from the pin's rising zero crossing
+meas tran t_zero when v(ref_in)=0 rise=1 td=$&cycle_start
+meas tran t_ref_clk when v(ref_clk)=$&half_supply rise=1 td=$&cycle_start
+let ref_clk_delay_ns = (t_ref_clk - t_zero) * 1e9
+
+* power over four whole cycles with cp_en high
+meas tran i_refbuf avg i(vrefbuf) from=156.25n to=281.25n
+let power_mw = i_refbuf * supply * 1e3
+
+echo "ck_skew_ps = $&ck_skew_ps"
+echo "pulse_delay_ns = $&pulse_delay_ns"
+echo "pulse_width_ns = $&pulse_width_ns"
+echo "ref_clk_delay_ns = $&ref_clk_delay_ns"
+echo "power_mw = $&power_mw"
+echo "pulse_off = $&pulse_off"
+.endc
+.end

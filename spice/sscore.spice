@@ -1,0 +1,16 @@
+* sampling core
+
+.include isoinv.spice
+.include sampler.spice
+.include tiacp.spice
+
+.subckt sscore vdd vss vco_p vco_n ck ckb pulse vctrl
+
+xisop vdd vss vco_p bufp isoinv
+xison vdd vss vco_n bufn isoinv
+
+xsampler vdd vss bufp bufn ck ckb holdp holdn sampler
+
+xtiacp vdd vss holdp holdn pulse vctrl tiacp
+
+.ends sscore
