@@ -2,7 +2,7 @@ nascent-clock lock with the band code on pins
 .include ../spice/pll.spice
 .include ../spice/nascent_clock.spice
 
-.param band_code=28
+.param band_code=27
 .param treset=300n
 
 * supply and reference

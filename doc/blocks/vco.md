@@ -18,7 +18,7 @@ xmt is an lvt NMOS with vctrl on its gate and 51 kohm (xrt) in its source. Its d
 
 The bank (bandbank) sits on the stage-3 pair and is binary, band0 being the LSB. Every bit is made of 1 x 1 um MIM units, each behind its own 0.42 um lvt switch (copied with m=), and bit k has 2^(k-1) units on each node for k from 1 to 5. The switch is on the ring side with the MIM to vss, so an open bit leaves only the switch junction on the node. Bit 0 is half a unit, made by a switch that shorts the upper unit of a two-unit divider.
 
-The bank's weight sets the step. One unit is 1.2% of the period at typ. Stage 3 has 1.5 times the drive of the other stages, so the same bank adds less delay there (about 11% less than with equal drive). The fixed load of every node is mostly ring transistor gate, so the MIM corner moves the bank and hardly the ring. With the MIM corner at +31% and -25% and the resistor following it, the bank is strongest at slow_cold, where the largest step inside 360 to 408 MHz is 3.1 MHz, and weakest at fast_hot, where code 63 still reaches 343 MHz. For example, at typ code 28 gives 384.4 MHz and its neighbours are 1.7 and 2.2 MHz away.
+The bank's weight sets the step. One unit is 1.2% of the period at typ. Stage 3 has 1.5 times the drive of the other stages, so the same bank adds less delay there (about 11% less than with equal drive). The fixed load of every node is mostly ring transistor gate, so the MIM corner moves the bank and hardly the ring. With the MIM corner at +31% and -25% and the resistor following it, the bank is strongest at slow_cold, where the largest step inside 360 to 408 MHz is 3.1 MHz, and weakest at fast_hot, where code 63 still reaches 343 MHz. For example, at typ code 27 gives 383.6 MHz.
 
 ### Outputs
 
@@ -42,14 +42,16 @@ The kick input drives a minimum NMOS that pulls p1 to vss. While kick is high th
 
 Every figure below comes from the schematic (spice/vco.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner. Loads in the benches are 100 fF on clk_out, the prescaler (stopped) on pre_clk, and on vco_p and vco_n a copy of the isolation inverter's input network, with wire as estimated for the analog top.
 
+The level shifter's inputs were widened from 1 to 2 um after a mismatch sample left it stuck (see the note on the level shifter). The rows for code 0, code 63, the largest step, the code nearest 384 MHz, Kvco, the ring power and the clk_out high time come from vco_sweep after that change. The other rows, and the 64-code table below, come from runs before it and were not repeated.
+
 | Figure | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|
-| Frequency at code 0, mid control (MHz) | 447.95 | 448.31 | 429.75 | vco_sweep |
-| Frequency at code 63, mid control (MHz) | 327.05 | 297.51 | 342.68 | vco_sweep |
-| Largest step inside 360 to 408 MHz (MHz) | 2.49 | 3.06 | 1.86 | vco_sweep |
+| Frequency at code 0, mid control (MHz) | 444.68 | 445.13 | 426.92 | vco_sweep |
+| Frequency at code 63, mid control (MHz) | 325.34 | 296.19 | 340.91 | vco_sweep |
+| Largest step inside 360 to 408 MHz (MHz) | 2.50 | 3.02 | 1.86 | vco_sweep |
 | Monotonic over the swept codes | 1 | 1 | 1 | vco_sweep |
-| Code nearest 384 MHz | 28 | 22 | 29 | vco_sweep |
-| Kvco over vdd/2 +- 0.3 V (MHz/V) | 60.3 | 61.2 | 63.5 | vco_sweep |
+| Code nearest 384 MHz | 27 | 21 | 28 | vco_sweep |
+| Kvco over vdd/2 +- 0.3 V (MHz/V) | 60.3 | 61.3 | 63.0 | vco_sweep |
 | Tuning up / down from vdd/2 (MHz) | 18.9 / 17.3 | 20.1 / 16.6 | 19.7 / 18.5 | vco_sweep |
 | Kvco/f at the code nearest 384 MHz (1/V) | 0.157 | 0.160 | 0.165 | vco_sweep |
 | Ring, reference and tuning power (mW) | 0.521 | 0.467 | 0.592 | vco_sweep |
@@ -57,7 +59,7 @@ Every figure below comes from the schematic (spice/vco.spice and spice/bandbank.
 | Kick release to tenth differential cycle (ns) | 32.3 | 33.8 | 32.3 | vco_start |
 | Kick pulse end to tenth differential cycle (ns) | 24.2 | 27.6 | 25.4 | vco_start |
 | Differential swing before the pulse, kick low through the ramp (V) | 1.78 | 1.90 | 1.65 | vco_start |
-| clk_out high time over the period (%) | 49.5 | 46.5 | 50.5 | vco_sweep |
+| clk_out high time over the period (%) | 47.9 | 45.6 | 49.4 | vco_sweep |
 
 The power and duty rows are read at the code nearest 384 MHz and mid control. Driver power is the VCO's supply power less the ring row. At typ both are inside their budgets (1.1 mW and 0.25 mW).
 
