@@ -19,6 +19,12 @@ STEP_CYCLES = 18
 SEARCH_STEPS = 6
 
 
+def print_figures(figures):
+    """Figures as the sign-off tool reads them, one "name = value" a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def vector(vectors, name):
     """A node voltage or branch current, under any of ngspice's spellings."""
     name = name.lower()

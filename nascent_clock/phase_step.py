@@ -170,8 +170,7 @@ def main():
     except (SimulationError, measure.MeasurementError, rawfile.RawFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    loop.print_figures(figures)
     return 0
 
 

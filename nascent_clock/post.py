@@ -32,8 +32,7 @@ def main(argv=None):
     except (measure.MeasurementError, rawfile.RawFileError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    loop.print_figures(figures)
     return 0
 
 
