@@ -34,7 +34,7 @@ committed tree on 8 cores, from a fresh clone through `.ci/run` (43 minutes for 
 sign-off). The last column names the bench. The spur is the worse of two readings in
 the same locked window: the 32 MHz ripple on vctrl times Kvco, and the 32 MHz timing
 modulation of the VCO's edges. The second gave the figure in every sample, and the
-ripple reading was -73 dBc or lower. Bold figures miss their limit. They are on
+ripple reading was -64 dBc or lower (at most 0.62 mV of ripple). Bold figures miss their limit. They are on
 signoff/pending with the reason: the ring's nodes swing 0 to 0.9 V, which halves the
 sampler's gain, so the loop settles slowly after a step.
 
@@ -54,7 +54,7 @@ signoff/blocks/, and all of them pass except the sampling core's own power share
 | Locked power (power) | at most 2.5 mW | 1.29 | | | lock |
 | Residual after the search, 3 mismatch samples (residual) | -8 to 8 MHz | -2.27 to 1.02 | -1.06 to 1.74 | -3.81 to -0.74 | mc |
 | Reference spur, 3 mismatch samples (spur) | at most -40 dBc | -50.5 | -52.9 | -50.4 | mc |
-| Kvco at the lock point, 3 mismatch samples | | 62.4 to 65.1 MHz/V | | | mc |
+| Kvco at the lock point, 9 mismatch samples over the corners | | 62.4 to 66.2 MHz/V | | | mc |
 | 50 ps step, settling to 2 % (step_settle) | at most 20 cycles | **23** | **23** | **21** | phase_step |
 | 50 ps step, overshoot (step_overshoot) | at most 30 % | 25.8 | 24.2 | 29.7 | phase_step |
 
