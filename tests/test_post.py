@@ -1,23 +1,11 @@
-import shutil
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 from nascent_clock import loop, measure, post
 
-CASES = Path(__file__).parent / "cases"
-
 
 @pytest.fixture(scope="module")
-def known_raw(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("known")
-    shutil.copy(CASES / "known_clock.cir", folder)
-    subprocess.run(["ngspice", "-b", "known_clock.cir"], cwd=folder, check=True, capture_output=True, timeout=300)
-    return folder / "known_clock.raw"
+def known_raw(run_case):
+    return run_case("known_clock.cir", "known_clock.raw")
 
 
 def test_known_clock_reads_as_locked(known_raw):

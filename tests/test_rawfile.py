@@ -1,23 +1,12 @@
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from nascent_clock import rawfile
 
-CASES = Path(__file__).parent / "cases"
-
 
 @pytest.fixture(scope="module")
-def rc_raw(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
-    folder = tmp_path_factory.mktemp("rc")
-    shutil.copy(CASES / "rc_step.cir", folder)
-    subprocess.run(["ngspice", "-b", "rc_step.cir"], cwd=folder, check=True, capture_output=True, timeout=120)
-    return folder / "rc_step.raw"
+def rc_raw(run_case):
+    return run_case("rc_step.cir", "rc_step.raw")
 
 
 def test_rc_step_reaches_63_percent_at_one_time_constant(rc_raw):
