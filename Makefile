@@ -6,11 +6,19 @@ BUILD := build
 
 RTL := rtl/bandsearch.sv rtl/bandsearch_cosim.sv
 
-.PHONY: all build rtl test signoff check pending clean
+.PHONY: all build rtl setup test signoff check pending clean
 
 all: signoff
 
-build: rtl
+build: setup rtl
+
+# Python packages of the measurements, model and tests
+setup: $(BUILD)/python-packages.stamp
+
+$(BUILD)/python-packages.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 rtl: $(BUILD)/rtl/bandsearch.vvp
 

@@ -2,47 +2,8 @@ nascent-clock band search with mismatch, residual, then lock and spur
 .include ../spice/pll.spice
 .include ../spice/nascent_clock.spice
 
-.param band_code=0
-.param treset=300n
-.param trelease=4.1u
-
-* supply and reference
-Vsupply vdd 0 pwl(0 0 100n {vdd})
-Vref ref_src 0 sin(0 0.5 32meg 0 0 0)
-Rref ref_src ref_in 50
-
-* pins, each through 1 kohm
-Vrst rst_src 0 pwl(0 0 {treset} 0 {treset+200p} {vdd})
-Rrst rst_src rst_n 1k
-Vforce force_src 0 0
-Rforce force_src band_force 1k
-Vopen open_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+200p} 0)
-Ropen open_src open_loop 1k
-Vin0 in0 0 {vdd*(band_code - 2*floor(band_code/2))}
-Vin1 in1 0 {vdd*(floor(band_code/2) - 2*floor(band_code/4))}
-Vin2 in2 0 {vdd*(floor(band_code/4) - 2*floor(band_code/8))}
-Vin3 in3 0 {vdd*(floor(band_code/8) - 2*floor(band_code/16))}
-Vin4 in4 0 {vdd*(floor(band_code/16) - 2*floor(band_code/32))}
-Vin5 in5 0 {vdd*floor(band_code/32)}
-Rin0 in0 band_in0 1k
-Rin1 in1 band_in1 1k
-Rin2 in2 band_in2 1k
-Rin3 in3 band_in3 1k
-Rin4 in4 band_in4 1k
-Rin5 in5 band_in5 1k
-
-xdut vdd 0 ref_in rst_n band_force band_in0 band_in1 band_in2 band_in3 band_in4 band_in5
-+ open_loop clk_out band0 band1 band2 band3 band4 band5 done nascent_clock
-
-* clock tree and pin loads
-Cclock clk_out 0 100f
-Cdone done 0 5f
-Cband0 band0 0 5f
-Cband1 band1 0 5f
-Cband2 band2 0 5f
-Cband3 band3 0 5f
-Cband4 band4 0 5f
-Cband5 band5 0 5f
+.param band_code=0 force=0 open_hold=1 trelease=4.1u treset=300n step_cycle=1e6 step_s=0
+.include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 .tran 20p 5.94u

@@ -84,7 +84,8 @@ class Run:
         boundaries = self.cycles(reset_s)
         periods = measure.mean_periods(self.edges, boundaries)
         controls = measure.window_means(self.time, self.control, boundaries)
-        figures = measure.lock_figures(periods, controls, NOMINAL_PERIOD, final_cycles=FINAL_CYCLES)
+        final_period = measure.window_period(self.edges, boundaries[-FINAL_CYCLES - 1], boundaries[-1])
+        figures = measure.lock_figures(periods, controls, final_period, NOMINAL_PERIOD, final_cycles=FINAL_CYCLES)
         figures["boundaries"] = boundaries
         figures["periods"] = periods
         figures["controls"] = controls
@@ -152,7 +153,7 @@ def mc(path, vdd, reset_s, release_s, residual_cycles=4):
     deviation = measure.phase_tone_amplitude(run.edges, REFERENCE_HZ, start, stop)
     spur_ripple = measure.spur_from_ripple(ripple, abs(kvco), REFERENCE_HZ)
     spur_timing = measure.spur_from_timing(deviation, VCO_HZ)
-    locked = measure.mean_periods(run.edges, [start, stop])[0]
+    locked = measure.window_period(run.edges, start, stop)
     return {
         "residual_mhz": residual / 1e6,
         "band_code": code,

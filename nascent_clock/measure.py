@@ -44,14 +44,33 @@ def cycle_edges(start, period, count):
 
 
 def mean_periods(edge_times, boundaries):
-    """Mean period of the edges inside each window; nan where a window holds fewer than two."""
+    """Mean period of each window, over the intervals that start inside it; nan where it has too few edges.
+
+    A window's period runs from its first edge to the first edge of the next window, so
+    every interval of the run, the one across each boundary included, counts in exactly
+    one window. The last window of a run with no edge after it uses its own edges only.
+    """
     edge_times = np.asarray(edge_times, dtype=float)
     periods = np.full(len(boundaries) - 1, np.nan)
     for k, (low, high) in enumerate(zip(boundaries[:-1], boundaries[1:])):
-        inside = edge_times[(edge_times >= low) & (edge_times < high)]
-        if inside.size >= 2:
-            periods[k] = (inside[-1] - inside[0]) / (inside.size - 1)
+        inside = np.nonzero((edge_times >= low) & (edge_times < high))[0]
+        if inside.size == 0:
+            continue
+        following = inside[-1] + 1
+        if following < edge_times.size:
+            periods[k] = (edge_times[following] - edge_times[inside[0]]) / inside.size
+        elif inside.size >= 2:
+            periods[k] = (edge_times[inside[-1]] - edge_times[inside[0]]) / (inside.size - 1)
     return periods
+
+
+def window_period(edge_times, start, stop):
+    """Mean period over one whole window: (last edge - first edge) / (edges - 1)."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    inside = edge_times[(edge_times >= start) & (edge_times < stop)]
+    if inside.size < 3:
+        raise MeasurementError(f"fewer than three edges between {start:.4g} s and {stop:.4g} s")
+    return float((inside[-1] - inside[0]) / (inside.size - 1))
 
 
 def window_means(time, value, boundaries):
@@ -67,22 +86,21 @@ def window_means(time, value, boundaries):
     return np.diff(area) / np.diff(boundaries)
 
 
-def lock_figures(periods, control_means, nominal_period, period_tolerance=5e-4, control_tolerance=5e-3,
-                 final_cycles=16):
+def lock_figures(periods, control_means, final_period, nominal_period, period_tolerance=5e-4,
+                 control_tolerance=5e-3, final_cycles=16):
     """Final period error, final control voltage and the first cycle of the settled run.
 
-    The period error is the absolute relative error of the mean period over the last
-    final_cycles cycles, in percent. A cycle is settled when its mean period is within
-    period_tolerance of nominal and its mean control voltage within control_tolerance of
-    the final mean, and the run is settled from the first cycle after which every cycle is.
+    final_period is the mean period over the final window as a whole. A cycle is settled
+    when its mean period is within period_tolerance of nominal and its mean control
+    voltage within control_tolerance of the mean over the last final_cycles cycles, and
+    the run is settled from the first cycle after which every cycle is.
     """
     periods = np.asarray(periods, dtype=float)
     control_means = np.asarray(control_means, dtype=float)
     if periods.shape != control_means.shape or periods.size < final_cycles + 1:
         raise MeasurementError(f"lock needs more than {final_cycles} cycles of periods and control means")
-    if not np.all(np.isfinite(periods[-final_cycles:])):
+    if not np.all(np.isfinite(periods[-final_cycles:])) or not np.isfinite(final_period):
         raise MeasurementError("the VCO has no edges in the final cycles")
-    final_period = float(np.mean(periods[-final_cycles:]))
     final_control = float(np.mean(control_means[-final_cycles:]))
     settled = (np.abs(periods / nominal_period - 1) <= period_tolerance) & \
               (np.abs(control_means - final_control) <= control_tolerance)
@@ -92,7 +110,7 @@ def lock_figures(periods, control_means, nominal_period, period_tolerance=5e-4, 
         unsettled = np.nonzero(~settled)[0]
         first = int(unsettled[-1] + 1) if unsettled.size else 0
     return {
-        "period_s": final_period,
+        "period_s": float(final_period),
         "period_error_pct": abs(final_period / nominal_period - 1) * 100,
         "control_v": final_control,
         "first_settled": first,
@@ -177,29 +195,51 @@ def edge_offsets(edge_times, period, origin):
     return np.unwrap(offsets * 2 * np.pi / period) * period / (2 * np.pi)
 
 
-def step_figures(offsets_per_cycle, step_index, band=0.02, final_cycles=8, before_cycles=4):
-    """Settling cycles and overshoot of a step in the per-cycle output timing.
+def cycle_offsets(edge_times, boundaries, period, origin=0.0):
+    """Mean delay of the edges in each window against an ideal grid of the given period; nan where none fall."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    offsets = edge_offsets(edge_times, period, origin)
+    means = np.full(len(boundaries) - 1, np.nan)
+    for k, (low, high) in enumerate(zip(boundaries[:-1], boundaries[1:])):
+        inside = (edge_times >= low) & (edge_times < high)
+        if np.any(inside):
+            means[k] = float(np.mean(offsets[inside]))
+    return means
 
-    offsets_per_cycle holds the output's mean timing in each reference cycle; the input
-    steps at the start of cycle step_index. The response is read against its own mean
-    before the step and over the last final_cycles cycles. settle_cycles counts the
-    cycles from the step until the response stays within band of its final value.
+
+def step_figures(offsets_per_cycle, step_index, step_s, band=0.02, before_cycles=8, drift_limit_s=0.2e-12,
+                 after_cycles=40, final_cycles=8):
+    """Settling cycles and overshoot of the output timing after a known reference step.
+
+    offsets_per_cycle holds the output's mean timing in each reference cycle, and the
+    reference moves by step_s at the start of cycle step_index. The response is read
+    against the known step, never against its own tail, from the mean of the
+    before_cycles cycles before it, and those cycles must not drift by more than
+    drift_limit_s from one to another. settle_cycles counts the cycles from the step until
+    the response stays within band of the step; where it is still outside within the run's
+    final_cycles cycles, the figure is a lower bound and settled is 0. final_s is the
+    output's shift over the last final_cycles cycles.
     """
     offsets = np.asarray(offsets_per_cycle, dtype=float)
-    if step_index < before_cycles or offsets.size < step_index + final_cycles + 1:
-        raise MeasurementError("a step needs cycles before it and a settled tail after it")
+    if step_s == 0:
+        raise MeasurementError("a step of zero has no response to read")
+    if step_index < before_cycles:
+        raise MeasurementError(f"a step needs {before_cycles} settled cycles before it")
+    if offsets.size < step_index + after_cycles:
+        raise MeasurementError(f"a step needs {after_cycles} cycles after it")
     if not np.all(np.isfinite(offsets[step_index - before_cycles:])):
         raise MeasurementError("the response has a cycle with no edges")
-    before = float(np.mean(offsets[step_index - before_cycles:step_index]))
-    after = float(np.mean(offsets[-final_cycles:]))
-    size = after - before
-    if size == 0:
-        raise MeasurementError("the output did not move after the step")
-    response = (offsets[step_index:] - before) / size
+    quiet = offsets[step_index - before_cycles:step_index]
+    drift = float(np.ptp(quiet))
+    if drift > drift_limit_s:
+        raise MeasurementError(f"the output drifted {drift * 1e12:.3g} ps over the {before_cycles} cycles "
+                               f"before the step, more than {drift_limit_s * 1e12:.3g} ps")
+    before = float(np.mean(quiet))
+    response = (offsets[step_index:] - before) / step_s
     outside = np.nonzero(np.abs(response - 1) > band)[0]
     settle = int(outside[-1] + 1) if outside.size else 0
-    # A response still outside the band within its own final cycles has not settled in
-    # the run; its settling figure is then only a lower bound, and settled says so.
     settled = not (outside.size and outside[-1] >= response.size - final_cycles)
     overshoot = max(0.0, float(np.max(response) - 1)) * 100
-    return {"settle_cycles": settle, "settled": int(settled), "overshoot_pct": overshoot, "step_s": size}
+    final = float(np.mean(offsets[-final_cycles:])) - before
+    return {"settle_cycles": settle, "settled": int(settled), "overshoot_pct": overshoot,
+            "final_s": final, "drift_s": drift}

@@ -40,6 +40,34 @@ def test_mean_periods_per_reference_cycle():
     assert periods == pytest.approx(PERIOD * 1.001, rel=1e-9)
 
 
+def kicked_lock(cycles=40, kick_s=3e-12):
+    """Edges of an exact 384 MHz lock whose first edge after each reference edge comes kick_s late."""
+    edges = 0.5e-9 + PERIOD * np.arange(12 * cycles)
+    edges[::12] += kick_s
+    return edges
+
+
+def test_a_kicked_lock_whose_phase_does_not_move_reads_exact():
+    edges = kicked_lock()
+    boundaries = measure.cycle_edges(0.0, REFERENCE_PERIOD, 39)
+    periods = measure.mean_periods(edges, boundaries)
+    assert periods == pytest.approx(PERIOD, rel=1e-9)
+    whole = measure.window_period(edges, boundaries[-17], boundaries[-1])
+    assert whole == pytest.approx(PERIOD, rel=1e-9)
+
+
+def test_a_mean_of_per_cycle_means_would_read_the_kick():
+    edges = kicked_lock()
+    inside = edges[(edges >= 10 * REFERENCE_PERIOD) & (edges < 11 * REFERENCE_PERIOD)]
+    within_cycle = (inside[-1] - inside[0]) / (inside.size - 1)
+    assert 1 - within_cycle / PERIOD == pytest.approx(3e-12 / (11 * PERIOD), rel=1e-6)
+
+
+def test_window_period_needs_edges():
+    with pytest.raises(measure.MeasurementError):
+        measure.window_period(kicked_lock(), 1.0, 2.0)
+
+
 def test_window_means_remove_a_whole_ripple():
     time = np.linspace(0, 4 * REFERENCE_PERIOD, 4001)
     value = 0.9 + 0.01 * np.sin(2 * np.pi * REFERENCE_HZ * time)
@@ -69,7 +97,7 @@ def synthetic_lock(settle_cycle, cycles=80, spike_v=7e-3, final_control=0.83, er
 
 def test_lock_is_found_at_its_cycle_despite_a_spike_every_cycle():
     periods, controls = synthetic_lock(settle_cycle=37)
-    figures = measure.lock_figures(periods, controls, PERIOD)
+    figures = measure.lock_figures(periods, controls, PERIOD, PERIOD)
     assert figures["first_settled"] == 37
     assert figures["period_error_pct"] == pytest.approx(0, abs=1e-9)
 
@@ -77,14 +105,14 @@ def test_lock_is_found_at_its_cycle_despite_a_spike_every_cycle():
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_period_error_is_absolute_for_either_sign(sign):
     periods = np.full(40, PERIOD * (1 + sign * 1e-3))
-    figures = measure.lock_figures(periods, np.full(40, 0.9), PERIOD)
+    figures = measure.lock_figures(periods, np.full(40, 0.9), periods[-1], PERIOD)
     assert figures["period_error_pct"] == pytest.approx(0.1, rel=1e-6)
     assert figures["first_settled"] is None
 
 
 def test_a_lock_on_the_thirteenth_harmonic_is_an_error():
     periods = np.full(40, 1 / (13 * REFERENCE_HZ))
-    figures = measure.lock_figures(periods, np.full(40, 0.9), PERIOD)
+    figures = measure.lock_figures(periods, np.full(40, 0.9), periods[-1], PERIOD)
     assert figures["period_error_pct"] == pytest.approx(100 / 13, rel=1e-6)
 
 
@@ -92,7 +120,7 @@ def test_lock_with_no_edges_at_the_end_fails():
     periods = np.full(40, PERIOD)
     periods[-3] = np.nan
     with pytest.raises(measure.MeasurementError):
-        measure.lock_figures(periods, np.full(40, 0.9), PERIOD)
+        measure.lock_figures(periods, np.full(40, 0.9), PERIOD, PERIOD)
 
 
 def test_mean_frequency_of_known_edges():
@@ -134,7 +162,7 @@ def test_slope_sign_and_size():
         measure.slope(np.full(5, 0.9), np.arange(5.0))
 
 
-def second_order(cycles, step_at, zeta=0.5, natural_cycles=6.0, size=50e-12):
+def second_order(cycles, step_at, zeta=0.5, natural_cycles=6.0, size=50e-12, origin=1e-10):
     k = np.arange(cycles)
     response = np.zeros(cycles)
     after = k >= step_at
@@ -142,35 +170,65 @@ def second_order(cycles, step_at, zeta=0.5, natural_cycles=6.0, size=50e-12):
     wn = 2 * np.pi / natural_cycles
     wd = wn * np.sqrt(1 - zeta**2)
     response[after] = 1 - np.exp(-zeta * wn * n) * (np.cos(wd * n) + zeta / np.sqrt(1 - zeta**2) * np.sin(wd * n))
-    return 1e-10 + size * response, response
+    return origin + size * response, response
 
 
 @pytest.mark.parametrize("size", [50e-12, -50e-12])
 def test_step_figures_of_a_known_second_order_response(size):
-    offsets, response = second_order(60, 10, size=size)
-    figures = measure.step_figures(offsets, 10)
+    offsets, response = second_order(70, 10, size=size)
+    figures = measure.step_figures(offsets, 10, size)
     expected_overshoot = (np.max(response) - 1) * 100
     outside = np.nonzero(np.abs(response[10:] - 1) > 0.02)[0]
     assert figures["overshoot_pct"] == pytest.approx(expected_overshoot, rel=1e-3)
     assert figures["settle_cycles"] == outside[-1] + 1
+    assert figures["final_s"] == pytest.approx(size, rel=1e-3)
+    assert figures["settled"] == 1
 
 
-def test_step_that_never_settles_is_flagged_as_a_lower_bound():
-    offsets, response = second_order(30, 10, zeta=0.05, natural_cycles=6.0)
-    figures = measure.step_figures(offsets, 10)
+def test_a_step_read_with_the_wrong_sign_never_settles():
+    offsets, _ = second_order(70, 10, size=-50e-12)
+    figures = measure.step_figures(offsets, 10, 50e-12)
     assert figures["settled"] == 0
-    assert figures["settle_cycles"] >= 20 - 8
+    assert figures["overshoot_pct"] == 0
 
 
-def test_settled_step_is_flagged_settled():
-    offsets, _ = second_order(60, 10)
-    assert measure.step_figures(offsets, 10)["settled"] == 1
+def test_a_tail_that_settles_off_the_step_is_not_settled():
+    # The output ends 6% past the known 50 ps; read against its own tail it would look settled.
+    offsets, _ = second_order(70, 10, size=53e-12)
+    figures = measure.step_figures(offsets, 10, 50e-12)
+    assert figures["settled"] == 0
+    assert figures["final_s"] == pytest.approx(53e-12, rel=1e-3)
+    assert figures["overshoot_pct"] > 6
 
 
-def test_step_with_no_cycles_before_it_fails():
-    offsets, _ = second_order(40, 2)
+def test_a_step_on_a_drifting_lock_fails():
+    offsets, _ = second_order(70, 10)
+    offsets = offsets + 0.1e-12 * np.arange(offsets.size)
+    with pytest.raises(measure.MeasurementError, match="drifted"):
+        measure.step_figures(offsets, 10, 50e-12)
+
+
+def test_a_step_that_never_settles_is_flagged_as_a_lower_bound():
+    offsets, _ = second_order(60, 10, zeta=0.05, natural_cycles=6.0)
+    figures = measure.step_figures(offsets, 10, 50e-12)
+    assert figures["settled"] == 0
+    assert figures["settle_cycles"] >= 50 - 8
+
+
+@pytest.mark.parametrize("cycles, step_at", [(70, 4), (45, 10)])
+def test_a_step_without_enough_cycles_around_it_fails(cycles, step_at):
+    offsets, _ = second_order(cycles, step_at)
     with pytest.raises(measure.MeasurementError):
-        measure.step_figures(offsets, 2)
+        measure.step_figures(offsets, step_at, 50e-12)
+
+
+def test_cycle_offsets_of_a_delayed_clock():
+    edges = 0.5e-9 + PERIOD * np.arange(12 * 20)
+    edges[12 * 10:] += 50e-12
+    boundaries = measure.cycle_edges(0.0, REFERENCE_PERIOD, 20)
+    offsets = measure.cycle_offsets(edges, boundaries, PERIOD)
+    assert offsets[:10] == pytest.approx(0.5e-9 - PERIOD, abs=1e-16) or offsets[:10] == pytest.approx(0.5e-9, abs=1e-16)
+    assert offsets[10:] - offsets[:10].mean() == pytest.approx(50e-12, abs=1e-16)
 
 
 def test_edge_offsets_follow_a_delay():
