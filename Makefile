@@ -6,7 +6,7 @@ BUILD := build
 
 RTL := rtl/bandsearch.sv rtl/bandsearch_cosim.sv
 
-.PHONY: all build rtl setup test signoff check pending clean
+.PHONY: all build rtl setup test signoff check pending crossings clean
 
 all: signoff
 
@@ -37,6 +37,10 @@ pending:
 	@cat signoff/pending
 
 check: test pending signoff
+
+# Each block's shortest bench at the corner crossings, outside CI (about an hour on one core)
+crossings: build
+	$(PYTHON) -m nascent_clock.crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -4,6 +4,8 @@ nascent-clock free-running frequency of one band code, loop held open at mid sup
 .param band_code=27
 * the reference's own settling, then twelve VCO periods are read
 .param settle=100n
+.csparam settle={settle}
+.csparam half={vdd/2}
 
 Vsupply vdd 0 {vdd}
 Vref ref_src 0 sin(0 0.5 32meg 0 0 0)
@@ -40,8 +42,8 @@ xdiv_load clk_div 0 0 vdd vdd div_buf sky130_fd_sc_hd__buf_1
 .tran 20p {settle+60n}
 .control
 run
-meas tran t_first when v(clk_out)={vdd/2} rise=1 from={settle}
-meas tran t_last when v(clk_out)={vdd/2} rise=13 from={settle}
+meas tran t_first when v(clk_out)=$&half rise=1 from=$&settle
+meas tran t_last when v(clk_out)=$&half rise=13 from=$&settle
 let probe_mhz = 12/(t_last - t_first)/1e6
 echo "probe_mhz = $&probe_mhz"
 .endc

@@ -1,0 +1,33 @@
+import pytest
+
+from nascent_clock import crossings
+
+DECK = """* run at tt, 1.8 V, 27 C
+.include /kit/combined/continuous/parameters_fet_tt.spice
+.include /kit/combined/continuous/parameters_res_nom.spice
+.include /kit/combined/continuous/parameters_cap_nom.spice
+.include /kit/combined/rescap/res_typical__cap_typical.spice
+.include /kit/combined/rescap/res_typical__cap_typical__lin.spice
+.temp 27
+"""
+
+
+@pytest.mark.parametrize("passives", ["low", "high"])
+def test_swap_replaces_each_passive_section(passives):
+    swapped = crossings.swap_passives(DECK, passives)
+    assert f"parameters_res_{passives}.spice" in swapped
+    assert f"parameters_cap_{passives}.spice" in swapped
+    assert f"rescap/res_{passives}__cap_{passives}.spice" in swapped
+    assert f"rescap/res_{passives}__cap_{passives}__lin.spice" in swapped
+    assert "nom" not in swapped and "typical" not in swapped
+    assert "parameters_fet_tt.spice" in swapped
+
+
+def test_swap_of_a_deck_without_its_sections_fails():
+    with pytest.raises(RuntimeError):
+        crossings.swap_passives(DECK.replace("parameters_cap_nom.spice", "other.spice"), "low")
+
+
+def test_run_folder_follows_the_at_settings():
+    folder = crossings.run_folder("vco_sweep", "slow_cold", "temp=85")
+    assert folder.name == "slow_cold_temp_85.0"
