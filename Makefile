@@ -6,17 +6,20 @@ BUILD := build
 
 RTL := rtl/bandsearch.sv rtl/bandsearch_cosim.sv
 
-.PHONY: all build rtl test signoff check pending clean
+.PHONY: all build rtl layout test signoff check pending clean
 
 all: signoff
 
-build: rtl
+build: rtl layout
 
 rtl: $(BUILD)/rtl/bandsearch.vvp
 
 $(BUILD)/rtl/bandsearch.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+layout:
+	$(PYTHON) layout/sscore.py
 
 test: build
 	$(PYTHON) -m pytest -q tests
