@@ -160,11 +160,14 @@ class Template:
 class Device:
     """A placed template; its pins are in the top cell's coordinates."""
 
-    def __init__(self, top, template, x, y, mirror=False, rotate=False):
+    def __init__(self, top, template, x, y, mirror=False, rotate=False, flip=False):
+        x, y = snap(x), snap(y)
         if rotate:
             trans = db.DCplxTrans(1, 90, mirror, x, y)
         else:
-            trans = db.DCplxTrans(1, 0, False, x, y) * db.DCplxTrans(db.DTrans.M90 if mirror else db.DTrans.R0)
+            orientation = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M90,
+                           (False, True): db.DTrans.M0, (True, True): db.DTrans.R180}[(mirror, flip)]
+            trans = db.DCplxTrans(1, 0, False, x, y) * db.DCplxTrans(orientation)
         top.insert(db.DCellInstArray(template.cell.cell_index(), trans))
 
         def move(boxes):
@@ -218,17 +221,25 @@ class Canvas:
 
 
 TRACK_PITCH = 0.6
+
+# Tracks between the transconductor's NMOS and PMOS rows, both of which reach in
+CD_TRACKS = ["vss", "s1", "s2", "nb", "bs", "bm", "dummy", "d1", "out", "vctrl", "pulseb", "pulsed", "vdd"]
 TRACK_WIDTH = 0.3
 
 
 class Channel:
-    """Horizontal met2 tracks between two rows, one a net."""
+    """Horizontal met2 tracks between two rows. A track holds one net, or a tuple of
+    nets that stay on their own sides of the axis."""
 
-    def __init__(self, canvas, top, nets):
+    def __init__(self, canvas, top, tracks):
         self.canvas = canvas
         self.top = top
-        self.y = {net: top - 0.6 - i * TRACK_PITCH for i, net in enumerate(nets)}
-        self.bottom = top - 1.2 - (len(nets) - 1) * TRACK_PITCH
+        self.y = {}
+        self.shared = [entry for entry in tracks if isinstance(entry, tuple)]
+        for index, entry in enumerate(tracks):
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                self.y[net] = top - 0.6 - index * TRACK_PITCH
+        self.bottom = top - 1.2 - (len(tracks) - 1) * TRACK_PITCH
         self.span = {}
         self.vias = {}
 
@@ -254,6 +265,11 @@ class Channel:
         self.reach(net, x)
 
     def draw(self):
+        for first, second in self.shared:
+            if first in self.span and second in self.span:
+                low, high = sorted([self.span[first], self.span[second]])
+                if high[0] - low[1] < 1.0:
+                    raise ValueError(f"{first} and {second} meet on their shared track")
         for net, (low, high) in self.span.items():
             y = self.y[net]
             self.canvas.rect("met2", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
@@ -333,10 +349,11 @@ def build():
     top = layout.create_cell("sscore")
     canvas = Canvas(layout, top)
 
-    def place(name, x, top_y, mirror=False):
-        return Device(top, kit[name], x, top_y - kit[name].box.top, mirror)
+    def place(name, x, top_y, mirror=False, bottom_y=None, flip=False):
+        y = top_y - kit[name].box.top if bottom_y is None else bottom_y - kit[name].box.bottom
+        return Device(top, kit[name], x, y, mirror, flip=flip)
 
-    def row(names, side, cursor, top_y, gaps):
+    def row(names, side, cursor, top_y, gaps, bottom_y=None, flip=False):
         """Places devices outwards from the axis; returns them and the new cursor."""
         devices = []
         for name, gap in zip(names, gaps):
@@ -350,42 +367,25 @@ def build():
                     x = side * (outer + abs(kit[name].ring[0].center().x))
                 else:
                     x = side * (cursor + gap + width / 2)
-                devices.append(place(name, x, top_y, side > 0))
+                devices.append(place(name, x, top_y, side > 0, bottom_y, flip))
                 cursor = abs(x) + width / 2
         return devices, cursor
 
-    # isolation inverter resistors and the bias resistor
-    ch_top = Channel(canvas, 0, ["vco_p", "vco_n"])
+    def lowest(devices):
+        return min(device.box.bottom for device in devices)
+
+    # rows and channels, top down
+    ch_top = Channel(canvas, 0, [("vco_p", "vco_n")])
     top_a = ch_top.bottom - 0.3
-    bias = place("xrb", 0, top_a)
-    row_a = {}
-    for side in (-1, 1):
-        row_a[side], _ = row(["xrf", "xrin"], side, kit["xrb"].box.width() / 2, top_a, [0.5, 0.5])
-    bottom_a = min(device.box.bottom for device in [bias] + row_a[-1] + row_a[1])
-
+    bottom_a = top_a - max(kit[name].box.height() for name in ("xrb", "xrf", "xrin"))
     ch_ab = Channel(canvas, bottom_a - 0.3,
-                    ["vss", "vdd", "nb", "a_p", "a_n", "x_p", "x_n", "bufp", "bufn", "ck", "ckb"])
-    first, last = chain(canvas, bias, even=True)
-    ch_ab.drop("nb", first)
-    ch_ab.drop("vdd", last)
-    for strip in bias.ring:
-        ch_ab.drop("vss", strip)
-    for side, suffix in ((-1, "_p"), (1, "_n")):
-        feedback, series = row_a[side]
-        ch_top.drop("vco" + suffix, series.top_ends[0])
-        ch_ab.drop("a" + suffix, series.bottom_ends[0])
-        inner, outer = outward(chain(canvas, feedback, even=True), side)
-        ch_ab.drop("buf" + suffix[1], inner)
-        ch_ab.drop("x" + suffix, outer)
-        for strip in series.ring + feedback.ring:
-            ch_ab.drop("vss", strip)
+                    ["vss", "nb", ("a_p", "a_n"), ("x_p", "x_n"), "vdd", ("bufp", "bufn"), "ck", "ckb"])
 
-    # sampler, hold-cap quad on the axis
+    # hold-cap quad on the axis, each cap's halves on a diagonal
     top_b = ch_ab.bottom - 0.3
     hold = kit["xchp_a"].box
-    quad_gap = 0.6
     upper_y = top_b - hold.height() / 2
-    lower_y = upper_y - hold.height() - quad_gap
+    lower_y = upper_y - hold.height() - 0.6
     quad = {
         "holdp_a": Device(top, kit["xchp_a"], -hold.width() / 2, upper_y),
         "holdn_a": Device(top, kit["xchp_a"], hold.width() / 2, upper_y, True),
@@ -394,126 +394,141 @@ def build():
     }
     quad_bottom = lower_y - hold.height() / 2
     canvas.rect("met3", -hold.width(), quad_bottom, hold.width(), top_b)
-    # the bottom plates' met4 straps meet on the axis, so they are drawn as one
-    strap = quad["holdp_a"].box.right - 0.5
+    # the bottom plates' met4 straps of neighbouring caps would sit 40 nm apart, so one strap joins them
     canvas.rect("met4", -0.5, quad_bottom + 0.06, 0.5, top_b - 0.06)
 
-    rows_b = {}
-    for side, suffix in ((-1, "p"), (1, "n")):
-        cursor = hold.width() + 3.2
-        switches, cursor = row(["xpp", "xnp", "xrp"], side, cursor, top_b, [0.5, 1.5, 0.5])
-        rows_b[side] = {"pmos": switches[0], "nmos": switches[1:-1], "series": switches[-1]}
-        # input and feedback MIM units stacked, bottom plates joined (node x)
+    # sampler switches and series resistor sit low, next to the quad, so the hold and
+    # series nodes reach their tracks in a short run; the isolation inverter sits beyond
+    sides = {}
+    for side in (-1, 1):
+        part = {}
+        switches, cursor = row(["xpp", "xnp", "xrp"], side, hold.width() + 3.2, top_b,
+                               [0.5, 1.5, 0.5], bottom_y=quad_bottom)
+        part["pmos"], part["nmos"], part["series"] = switches[0], switches[1:-1], switches[-1]
+        part["inverter"], cursor = row(["xp", "xn"], side, cursor, top_b, [1.5, 1.5])
         units = ["xcin"] * SIZES["xcin"][3] + ["xcf"] * SIZES["xcf"][3]
         unit = kit["xcin"].box
-        x = side * (cursor + 0.5 + unit.width() / 2)
-        stack = [Device(top, kit[name], x, top_b - unit.height() / 2 - k * (unit.height() + 0.6), side > 0)
-                 for k, name in enumerate(units)]
-        stack_bottom = stack[-1].box.bottom
-        canvas.rect("met3", x - unit.width() / 2, stack_bottom, x + unit.width() / 2, top_b)
-        cursor += 0.5 + unit.width() + 3.2
-        inverter, cursor = row(["xp", "xn"], side, cursor, top_b, [0.5, 1.5])
-        rows_b[side].update(stack=stack, inverter=inverter)
-    bottom_b = min(device.box.bottom for parts in rows_b.values()
-                   for part in parts.values() for device in (part if isinstance(part, list) else [part]))
-    bottom_b = min(bottom_b, quad_bottom)
+        x = side * (cursor + 1.5 + unit.width() / 2)
+        part["stack"] = [Device(top, kit[name], x, top_b - unit.height() / 2 - k * (unit.height() + 0.6), side > 0)
+                         for k, name in enumerate(units)]
+        part["units"] = units
+        canvas.rect("met3", x - unit.width() / 2, part["stack"][-1].box.bottom, x + unit.width() / 2, top_b)
+        sides[side] = part
+    bottom_b = min([quad_bottom] + [lowest(part["inverter"] + part["stack"]) for part in sides.values()])
+
+    # resistors of the inverters above their own devices, bias resistor on the axis,
+    # all standing on the channel so that the inverter nodes drop straight onto it
+    bias = place("xrb", 0, top_a, bottom_y=bottom_a)
+    for side, part in sides.items():
+        inverter_p, inverter_n = part["inverter"]
+        part["feedback"] = place("xrf", (inverter_p.box.center().x + inverter_n.box.center().x) / 2,
+                                 top_a, side > 0, bottom_a)
+        pad_x = part["stack"][0].box.right + 1.6 if side > 0 else part["stack"][0].box.left - 1.6
+        part["input"] = place("xrin", pad_x, top_a, side > 0, bottom_a)
 
     ch_bc = Channel(canvas, bottom_b - 0.3,
-                    ["vss", "vdd", "bufp", "bufn", "ap", "an", "holdp", "holdn",
-                     "d1", "bm", "pulse", "pulseb", "pulsed"])
+                    [("bufp", "bufn"), ("ap", "an"), "vdd", "holdp", "vss", "holdn",
+                     "nb", "pulsed", "pulseb", "vctrl", "dummy", "pulse"])
 
+    # row a wiring
+    first, last = chain(canvas, bias, even=True)
+    ch_ab.drop("nb", first)
+    ch_ab.drop("vdd", last)
+    for strip in bias.ring:
+        ch_ab.drop("vss", strip)
+    for side, suffix in ((-1, "p"), (1, "n")):
+        part = sides[side]
+        ch_top.drop("vco_" + suffix, part["input"].top_ends[0])
+        ch_ab.drop("a_" + suffix, part["input"].bottom_ends[0])
+        inner, outer = outward(chain(canvas, part["feedback"], even=True), side)
+        ch_ab.drop("buf" + suffix, inner)
+        ch_ab.drop("x_" + suffix, outer)
+        for strip in part["input"].ring + part["feedback"].ring:
+            ch_ab.drop("vss", strip)
+
+    # row b wiring
     for name, side in (("holdp_a", -1), ("holdn_b", -1), ("holdn_a", 1), ("holdp_b", 1)):
         reach = 2.4 if name.endswith("_a") else 1.6
         x, y = plate_exit(canvas, quad[name], side, reach)
         met3_to(canvas, ch_bc, name[:5], x, y)
     met3_to(canvas, ch_bc, "vss", 0, quad_bottom)
-
     for side, suffix in ((-1, "p"), (1, "n")):
-        pmos, nmos, series = rows_b[side]["pmos"], rows_b[side]["nmos"], rows_b[side]["series"]
-        stack = rows_b[side]["stack"]
-        inverter_p, inverter_n = rows_b[side]["inverter"]
-        wire_mos(pmos, side, ch_ab, ch_bc, "ckb", ["a" + suffix, "hold" + suffix], "vdd")
-        for unit in nmos:
+        part = sides[side]
+        wire_mos(part["pmos"], side, ch_ab, ch_bc, "ckb", ["a" + suffix, "hold" + suffix], "vdd")
+        for unit in part["nmos"]:
             wire_mos(unit, side, ch_ab, ch_bc, "ck", ["a" + suffix, "hold" + suffix], "vss")
+        series = part["series"]
         ch_ab.drop("buf" + suffix, series.top_ends[0])
         ch_bc.drop("a" + suffix, series.bottom_ends[0])
         for strip in series.ring:
             ch_bc.drop("vss", strip)
-        for device, name in zip(stack, ["xcin"] * SIZES["xcin"][3] + ["xcf"] * SIZES["xcf"][3]):
+        inverter_p, inverter_n = part["inverter"]
+        wire_mos(inverter_p, side, ch_ab, ch_bc, "x_" + suffix, ["buf" + suffix, "vdd"], "vdd")
+        wire_mos(inverter_n, side, ch_ab, ch_bc, "x_" + suffix, ["buf" + suffix, "vss"], "vss")
+        # in the gap between the two devices, clear of the gate stubs (node x)
+        riser(canvas, "buf" + suffix, (inverter_p.box.center().x + inverter_n.box.center().x) / 2, ch_ab, ch_bc)
+        for device, name in zip(part["stack"], part["units"]):
             net, reach = ("a_" + suffix, 1.6) if name == "xcin" else ("buf" + suffix, 2.4)
             x, y = plate_exit(canvas, device, side, reach)
             met3_to(canvas, ch_ab, net, x, y)
-        met3_to(canvas, ch_ab, "x_" + suffix, stack[0].box.center().x, stack[0].box.top)
-        wire_mos(inverter_p, side, ch_ab, ch_bc, "x_" + suffix, ["buf" + suffix, "vdd"], "vdd")
-        wire_mos(inverter_n, side, ch_ab, ch_bc, "x_" + suffix, ["buf" + suffix, "vss"], "vss")
-        riser(canvas, "buf" + suffix, inverter_p.box.center().x, ch_ab, ch_bc)
+        met3_to(canvas, ch_ab, "x_" + suffix, part["stack"][0].box.center().x, part["stack"][0].box.top)
 
-    # transconductor PMOS: mirror pair on the axis, follower, switches, pulse buffers
+    # transconductor NMOS right under the sampler, so the hold nodes meet the
+    # interdigitated input pair (a dummy at each end) on the sampler's own tracks
     top_c = ch_bc.bottom - 0.3
-    # Only twins share a guard ring. Unequal cells would put the ring contacts out of step,
-    # so they keep the well spacing instead.
-    offset = abs(kit["xp1"].ring[0].center().x)
-    mirror_p = place("xp1", -offset, top_c)
-    mirror_n = place("xp2", offset, top_c, True)
-    right_c, _ = row(["xb4", "xb3", "xdp", "xsp", "xpd", "xpi"], 1, mirror_n.box.right, top_c,
-                     [1.4, None, 1.4, None, 1.4, None])
-    bottom_c = min(device.box.bottom for device in [mirror_p, mirror_n] + right_c)
-
-    ch_cd = Channel(canvas, bottom_c - 0.3,
-                    ["vdd", "d1", "out", "bm", "vctrl", "pulseb", "pulsed", "dummy",
-                     "pulse", "holdp", "holdn", "vss", "nb"])
-    wire_mos(mirror_p, -1, ch_bc, ch_cd, "d1", ["vdd", "d1"], "vdd")
-    wire_mos(mirror_n, 1, ch_bc, ch_cd, "d1", ["vdd", "out"], "vdd")
-    follower_n, follower_p, dummy_p, switch_p, delay_p, buffer_p = right_c
-    wire_mos(follower_n, 1, ch_bc, ch_cd, "bm", ["dummy", "vdd"], "vdd")
-    wire_mos(follower_p, 1, ch_bc, ch_cd, "bm", ["bm", "vdd"], "vdd")
-    wire_mos(dummy_p, 1, ch_bc, ch_cd, "pulsed", ["out", "dummy"], "vdd")
-    wire_mos(switch_p, 1, ch_bc, ch_cd, "pulseb", ["out", "vctrl"], "vdd")
-    wire_mos(delay_p, 1, ch_bc, ch_cd, "pulseb", ["pulsed", "vdd"], "vdd")
-    wire_mos(buffer_p, 1, ch_bc, ch_cd, "pulse", ["pulseb", "vdd"], "vdd")
-
-    # transconductor NMOS: interdigitated input pair with end dummies
-    top_d = ch_cd.bottom - 0.3
-    units = SIZES["xm1"][4]
-    half = ["xm1" if k % 2 == 0 else "xm2" for k in range(units)]
+    half = ["xm1" if k % 2 == 0 else "xm2" for k in range(SIZES["xm1"][4])]
     order = ["dummy"] + half + half[::-1] + ["dummy"]
     pitch = 2 * abs(kit["xm1"].ring[0].center().x)
-    pair = []
-    for k, role in enumerate(order):
-        x = (k - (len(order) - 1) / 2) * pitch
-        pair.append((role, place("xm1", x, top_d)))
+    pair = [(role, place("xm1", (k - (len(order) - 1) / 2) * pitch, top_c)) for k, role in enumerate(order)]
     pair_edge = len(order) * pitch / 2 + 0.2
-    left_d, _ = row(["xnb", "xbt"], -1, pair_edge, top_d, [0.5, 0.5])
-    right_d, _ = row(["xsn", "xdn", "xb1", "xb2", "xnd", "xni"], 1, pair_edge, top_d, [0.5] * 6)
-    bottom_d = min(device.box.bottom for device in [unit for _, unit in pair] + left_d + right_d)
+    left_c, _ = row(["xnb", "xbt"], -1, pair_edge, top_c, [0.5, 0.5])
+    right_c, _ = row(["xsn", "xdn", "xb1", "xb2", "xnd", "xni"], 1, pair_edge, top_c, [0.5] * 6)
+    bottom_c = lowest([unit for _, unit in pair] + left_c + right_c)
 
-    ch_de = Channel(canvas, bottom_d - 0.3,
-                    ["vss", "d1", "out", "s1", "s2", "vctrl", "dummy", "bm", "bs",
-                     "pulseb", "pulsed", "nb"])
-    roles = {"xm1": ("holdp", ["s1", "d1"]), "xm2": ("holdn", ["s2", "out"]),
-             "dummy": ("vss", ["vss", "vss"])}
+    # transconductor PMOS upside down, drains up against the NMOS drains.
+    # Only twins share a guard ring. Unequal cells would put the ring contacts out of step,
+    # so they keep the well spacing instead.
+    top_d = bottom_c - 0.3 - 0.6 - len(CD_TRACKS) * TRACK_PITCH
+    offset = abs(kit["xp1"].ring[0].center().x)
+    mirror_p = place("xp1", -offset, top_d, flip=True)
+    mirror_n = place("xp2", offset, top_d, True, flip=True)
+    right_d, _ = row(["xb4", "xb3", "xdp", "xsp", "xpd", "xpi"], 1, mirror_n.box.right, top_d,
+                     [1.4, None, 1.4, None, 1.4, None], flip=True)
+    ch_cd = Channel(canvas, bottom_c - 0.3, CD_TRACKS)
+    ch_de = Channel(canvas, lowest([mirror_p, mirror_n] + right_d) - 0.3,
+                    ["d1", "bm", "pulsed", "pulseb", "pulse", "nb"])
+
+    roles = {"xm1": ("holdp", ["s1", "d1"]), "xm2": ("holdn", ["s2", "out"]), "dummy": ("vss", ["vss", "vss"])}
     for role, unit in pair:
         gate, pattern = roles[role]
-        wire_mos(unit, 1, ch_cd, ch_de, gate, pattern, "vss")
-    diode, bias_tail = left_d
-    wire_mos(diode, -1, ch_cd, ch_de, "nb", ["nb", "vss"], "vss")
-    wire_mos(bias_tail, -1, ch_cd, ch_de, "nb", ["bs", "vss"], "vss")
-    switch_n, dummy_n, follower_in, follower_dummy, delay_n, buffer_n = right_d
-    wire_mos(switch_n, 1, ch_cd, ch_de, "pulsed", ["out", "vctrl"], "vss")
-    wire_mos(dummy_n, 1, ch_cd, ch_de, "pulseb", ["out", "dummy"], "vss")
-    wire_mos(follower_in, 1, ch_cd, ch_de, "vctrl", ["bs", "bm"], "vss")
-    wire_mos(follower_dummy, 1, ch_cd, ch_de, "dummy", ["bs", "dummy"], "vss")
-    wire_mos(delay_n, 1, ch_cd, ch_de, "pulseb", ["pulsed", "vss"], "vss")
-    wire_mos(buffer_n, 1, ch_cd, ch_de, "pulse", ["pulseb", "vss"], "vss")
+        wire_mos(unit, 1, ch_bc, ch_cd, gate, pattern, "vss")
+    diode, bias_tail = left_c
+    wire_mos(diode, -1, ch_bc, ch_cd, "nb", ["nb", "vss"], "vss")
+    wire_mos(bias_tail, -1, ch_bc, ch_cd, "nb", ["bs", "vss"], "vss")
+    switch_n, dummy_n, follower_in, follower_dummy, delay_n, buffer_n = right_c
+    wire_mos(switch_n, 1, ch_bc, ch_cd, "pulsed", ["out", "vctrl"], "vss")
+    wire_mos(dummy_n, 1, ch_bc, ch_cd, "pulseb", ["out", "dummy"], "vss")
+    wire_mos(follower_in, 1, ch_bc, ch_cd, "vctrl", ["bs", "bm"], "vss")
+    wire_mos(follower_dummy, 1, ch_bc, ch_cd, "dummy", ["bs", "dummy"], "vss")
+    wire_mos(delay_n, 1, ch_bc, ch_cd, "pulseb", ["pulsed", "vss"], "vss")
+    wire_mos(buffer_n, 1, ch_bc, ch_cd, "pulse", ["pulseb", "vss"], "vss")
+
+    wire_mos(mirror_p, -1, ch_de, ch_cd, "d1", ["vdd", "d1"], "vdd")
+    wire_mos(mirror_n, 1, ch_de, ch_cd, "d1", ["vdd", "out"], "vdd")
+    follower_n, follower_p, dummy_p, switch_p, delay_p, buffer_p = right_d
+    wire_mos(follower_n, 1, ch_de, ch_cd, "bm", ["dummy", "vdd"], "vdd")
+    wire_mos(follower_p, 1, ch_de, ch_cd, "bm", ["bm", "vdd"], "vdd")
+    wire_mos(dummy_p, 1, ch_de, ch_cd, "pulsed", ["out", "dummy"], "vdd")
+    wire_mos(switch_p, 1, ch_de, ch_cd, "pulseb", ["out", "vctrl"], "vdd")
+    wire_mos(delay_p, 1, ch_de, ch_cd, "pulseb", ["pulsed", "vdd"], "vdd")
+    wire_mos(buffer_p, 1, ch_de, ch_cd, "pulse", ["pulseb", "vdd"], "vdd")
 
     # tails, a mirrored pair about the axis
     top_e = ch_de.bottom - 0.3
     tail = kit["xt1"].box.width()
-    tail_p = place("xt1", -(1.0 + tail / 2), top_e)
-    tail_n = place("xt2", 1.0 + tail / 2, top_e, True)
-    bottom_e = min(tail_p.box.bottom, tail_n.box.bottom)
-
-    ch_ef = Channel(canvas, bottom_e - 0.3, ["vss", "s1", "s2", "dummy"])
+    tail_p = place("xt1", -(1.2 + tail / 2), top_e)
+    tail_n = place("xt2", 1.2 + tail / 2, top_e, True)
+    ch_ef = Channel(canvas, lowest([tail_p, tail_n]) - 0.3, ["vss", ("s1", "s2"), "dummy"])
     wire_mos(tail_p, -1, ch_de, ch_ef, "nb", ["s1", "vss"], "vss")
     wire_mos(tail_n, 1, ch_de, ch_ef, "nb", ["s2", "vss"], "vss")
 
@@ -522,43 +537,41 @@ def build():
     degeneration = Device(top, kit["xrd"], 0, top_f - kit["xrd"].box.width() / 2, rotate=True)
     cap_width = kit["xcd"].box.width()
     follower_cap = place("xcd", degeneration.box.right + 0.5 + cap_width / 2, top_f, True)
-    bottom_f = min(degeneration.box.bottom, follower_cap.box.bottom)
-
-    ch_bottom = Channel(canvas, bottom_f - 0.3, ["vss"])
+    ch_bottom = Channel(canvas, lowest([degeneration, follower_cap]) - 0.3, ["vss"])
     ch_ef.drop("s1", degeneration.top_ends[0])
     ch_ef.drop("s2", degeneration.bottom_ends[0])
     for strip in degeneration.ring:
         ch_bottom.drop("vss", strip)
-    x, y = plate_exit(canvas, follower_cap, 1, 1.6)
-    met3_to(canvas, ch_ef, "dummy", x, y)
+    cap_x, cap_y = plate_exit(canvas, follower_cap, 1, 1.6)
+    met3_to(canvas, ch_ef, "dummy", cap_x, cap_y)
     met3_to(canvas, ch_bottom, "vss", follower_cap.box.center().x, follower_cap.plate_bottom.bottom)
 
     # risers between channels
-    left = min(ch.span[net][0] for ch in (ch_ab, ch_bc, ch_cd, ch_de, ch_ef) for net in ch.span) - 1.0
-    right = max(ch.span[net][1] for ch in (ch_ab, ch_bc, ch_cd, ch_de, ch_ef) for net in ch.span) + 1.0
-    right = max(right, x + 1.0)
-    riser(canvas, "vss", left, ch_ab, ch_bc, ch_cd, ch_de, ch_ef, ch_bottom)
-    riser(canvas, "nb", left - 0.8, ch_ab, ch_cd, ch_de)
+    channels = (ch_ab, ch_bc, ch_cd, ch_de, ch_ef)
+    left = min(channel.span[net][0] for channel in channels for net in channel.span) - 1.0
+    right = max(channel.span[net][1] for channel in channels for net in channel.span) + 1.0
+    right = max(right, cap_x + 1.0)
+    riser(canvas, "vss", left, ch_ab, ch_bc, ch_cd, ch_ef, ch_bottom)
+    riser(canvas, "nb", left - 0.8, ch_ab, ch_bc, ch_cd, ch_de)
     riser(canvas, "vdd", right, ch_ab, ch_bc, ch_cd)
-    riser(canvas, "dummy", right + 0.8, ch_cd, ch_de, ch_ef)
-    riser(canvas, "holdp", -3.0, ch_bc, ch_cd)
-    riser(canvas, "holdn", 3.0, ch_bc, ch_cd)
-    riser(canvas, "d1", -1.2, ch_bc, ch_cd, ch_de)
-    riser(canvas, "out", 1.2, ch_cd, ch_de)
-    riser(canvas, "bm", follower_p.box.center().x, ch_bc, ch_cd, ch_de)
-    riser(canvas, "pulse", buffer_p.box.center().x, ch_bc, ch_cd)
+    riser(canvas, "dummy", right + 0.8, ch_bc, ch_cd, ch_ef)
+    riser(canvas, "d1", -1.6, ch_cd, ch_de)
+    riser(canvas, "bm", follower_p.box.center().x, ch_cd, ch_de)
+    riser(canvas, "pulse", buffer_p.box.center().x, ch_bc, ch_de)
     riser(canvas, "pulseb", delay_p.box.center().x, ch_bc, ch_cd, ch_de)
     riser(canvas, "pulsed", dummy_p.box.center().x, ch_bc, ch_cd, ch_de)
-    riser(canvas, "vctrl", switch_p.box.center().x, ch_cd, ch_de)
-    riser(canvas, "s1", -0.5, ch_de, ch_ef)
-    riser(canvas, "s2", 0.5, ch_de, ch_ef)
+    riser(canvas, "vctrl", switch_p.box.center().x, ch_bc, ch_cd)
+    riser(canvas, "s1", -0.6, ch_cd, ch_ef)
+    riser(canvas, "s2", 0.6, ch_cd, ch_ef)
 
     for channel in (ch_top, ch_ab, ch_bc, ch_cd, ch_de, ch_ef, ch_bottom):
         channel.draw()
 
     # ports
-    for net, channel in (("vco_p", ch_top), ("vco_n", ch_top), ("vdd", ch_ab), ("vss", ch_ab),
-                         ("ck", ch_ab), ("ckb", ch_ab), ("pulse", ch_bc), ("vctrl", ch_cd)):
+    canvas.label("met2", "vco_p", ch_top.span["vco_p"][0], ch_top.y["vco_p"])
+    canvas.label("met2", "vco_n", ch_top.span["vco_n"][1], ch_top.y["vco_n"])
+    for net, channel in (("vdd", ch_ab), ("vss", ch_ab), ("ck", ch_ab), ("ckb", ch_ab),
+                         ("pulse", ch_bc), ("vctrl", ch_bc)):
         canvas.label("met2", net, channel.span[net][0], channel.y[net])
 
     layout.write(os.path.join(BUILD, "sscore.gds"))
