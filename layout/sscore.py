@@ -58,10 +58,8 @@ SAME = {"xt2": "xt1", "xm2": "xm1", "xp2": "xp1", "xpd": "xpi", "xnd": "xni",
 
 # Layers (GDS layer, datatype)
 LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+    "diff": (65, 20), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -221,10 +219,17 @@ class Canvas:
 
 
 TRACK_PITCH = 0.6
-
-# Tracks between the transconductor's NMOS and PMOS rows, both of which reach in
-CD_TRACKS = ["vss", "s1", "s2", "nb", "bs", "bm", "dummy", "d1", "out", "vctrl", "pulseb", "pulsed", "vdd"]
 TRACK_WIDTH = 0.3
+
+# Tracks between the transconductor's NMOS and PMOS rows. Both rows reach in, so
+# the order keeps a stub from above clear of a stub from below at the same x.
+CD_TRACKS = ["vss", "s1", "s2", "nb", "bs", "bm", "dummy", "d1", "out", "vctrl", "pulseb", "pulsed", "vdd"]
+
+# MIM top plates leave on met4 to via3 pads this far out. Other met3 must keep
+# 1.2 um from a bottom plate and 1.34 um from capm, and two pads on one side
+# are staggered so that the outer riser passes the inner pad.
+EXIT_NEAR = 1.6
+EXIT_FAR = 2.4
 
 
 class Channel:
@@ -233,7 +238,6 @@ class Channel:
 
     def __init__(self, canvas, top, tracks):
         self.canvas = canvas
-        self.top = top
         self.y = {}
         self.shared = [entry for entry in tracks if isinstance(entry, tuple)]
         for index, entry in enumerate(tracks):
@@ -289,19 +293,20 @@ def outward(boxes, side):
     return sorted(boxes, key=lambda box: side * box.center().x)
 
 
-def wire_mos(device, side, upper, lower, gate, pattern, ring):
-    """Gates to the channel above, strips and guard ring to the one below.
+def wire_mos(device, side, gate_channel, strip_channel, gate, pattern, ring):
+    """Gates to one channel, source and drain strips and the guard ring to the other.
     pattern gives the strips' nets from the axis outwards, repeated as needed."""
-    canvas = upper.canvas
+    canvas = gate_channel.canvas
     gates = device.gates
     left = min(box.left for box in gates)
     right = max(box.right for box in gates)
     canvas.rect("met1", left, gates[0].bottom, right, gates[0].top)
-    upper.drop(gate, db.DBox((left + right) / 2 - 0.13, gates[0].bottom, (left + right) / 2 + 0.13, gates[0].top))
+    middle = (left + right) / 2
+    gate_channel.drop(gate, db.DBox(middle - 0.13, gates[0].bottom, middle + 0.13, gates[0].top))
     for index, strip in enumerate(outward(device.strips, side)):
-        lower.drop(pattern[index % len(pattern)], strip)
+        strip_channel.drop(pattern[index % len(pattern)], strip)
     for strip in device.ring:
-        lower.drop(ring, strip)
+        strip_channel.drop(ring, strip)
 
 
 def chain(canvas, device, even=False):
@@ -318,11 +323,11 @@ def chain(canvas, device, even=False):
     return device.bottom_ends[0], last
 
 
-def plate_exit(canvas, device, side, reach, y=None):
+def plate_exit(canvas, device, side, reach):
     """Takes a MIM's top plate (met4) out past its own bottom plate to a via3 pad;
     returns the pad's centre on met3."""
     plate = device.plate
-    y = plate.center().y if y is None else y
+    y = plate.center().y
     edge = plate.left if side < 0 else plate.right
     x = (device.box.left - reach) if side < 0 else (device.box.right + reach)
     canvas.rect("met4", edge, y - 0.4, x, y + 0.4)
@@ -402,7 +407,7 @@ def build():
     sides = {}
     for side in (-1, 1):
         part = {}
-        switches, cursor = row(["xpp", "xnp", "xrp"], side, hold.width() + 3.2, top_b,
+        switches, cursor = row(["xpp", "xnp", "xrp"], side, hold.width() + EXIT_FAR + 0.8, top_b,
                                [0.5, 1.5, 0.5], bottom_y=quad_bottom)
         part["pmos"], part["nmos"], part["series"] = switches[0], switches[1:-1], switches[-1]
         part["inverter"], cursor = row(["xp", "xn"], side, cursor, top_b, [1.5, 1.5])
@@ -423,7 +428,7 @@ def build():
         inverter_p, inverter_n = part["inverter"]
         part["feedback"] = place("xrf", (inverter_p.box.center().x + inverter_n.box.center().x) / 2,
                                  top_a, side > 0, bottom_a)
-        pad_x = part["stack"][0].box.right + 1.6 if side > 0 else part["stack"][0].box.left - 1.6
+        pad_x = part["stack"][0].box.right + EXIT_NEAR if side > 0 else part["stack"][0].box.left - EXIT_NEAR
         part["input"] = place("xrin", pad_x, top_a, side > 0, bottom_a)
 
     ch_bc = Channel(canvas, bottom_b - 0.3,
@@ -448,7 +453,7 @@ def build():
 
     # row b wiring
     for name, side in (("holdp_a", -1), ("holdn_b", -1), ("holdn_a", 1), ("holdp_b", 1)):
-        reach = 2.4 if name.endswith("_a") else 1.6
+        reach = EXIT_FAR if name.endswith("_a") else EXIT_NEAR
         x, y = plate_exit(canvas, quad[name], side, reach)
         met3_to(canvas, ch_bc, name[:5], x, y)
     met3_to(canvas, ch_bc, "vss", 0, quad_bottom)
@@ -468,7 +473,7 @@ def build():
         # in the gap between the two devices, clear of the gate stubs (node x)
         riser(canvas, "buf" + suffix, (inverter_p.box.center().x + inverter_n.box.center().x) / 2, ch_ab, ch_bc)
         for device, name in zip(part["stack"], part["units"]):
-            net, reach = ("a_" + suffix, 1.6) if name == "xcin" else ("buf" + suffix, 2.4)
+            net, reach = ("a_" + suffix, EXIT_NEAR) if name == "xcin" else ("buf" + suffix, EXIT_FAR)
             x, y = plate_exit(canvas, device, side, reach)
             met3_to(canvas, ch_ab, net, x, y)
         met3_to(canvas, ch_ab, "x_" + suffix, part["stack"][0].box.center().x, part["stack"][0].box.top)
@@ -542,7 +547,7 @@ def build():
     ch_ef.drop("s2", degeneration.bottom_ends[0])
     for strip in degeneration.ring:
         ch_bottom.drop("vss", strip)
-    cap_x, cap_y = plate_exit(canvas, follower_cap, 1, 1.6)
+    cap_x, cap_y = plate_exit(canvas, follower_cap, 1, EXIT_NEAR)
     met3_to(canvas, ch_ef, "dummy", cap_x, cap_y)
     met3_to(canvas, ch_bottom, "vss", follower_cap.box.center().x, follower_cap.plate_bottom.bottom)
 
