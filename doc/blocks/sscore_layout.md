@@ -4,6 +4,8 @@ The sampling core (the two isolation inverters, the sampler and the transconduct
 
 ![Layout of the sampling core](../sscore_layout.png)
 
+The picture is drawn by doc/sscore_layout.py from the built GDS, with the implant layers hidden.
+
 ## Floorplan
 
 The core is symmetric about a vertical axis. The p side (vco_p, holdp, the isolation inverter xisop) sits left of it and the n side right of it. Devices stand in six rows, and between every two rows runs a channel of horizontal met2 tracks at a 0.6 um pitch. Each device terminal reaches its track with a short vertical met1 stub, and a net that lives in more than one channel climbs between them on a met3 riser. MIM top plates are brought out on met4. vss runs down the left edge and vdd down the right, and the bias net nb has its own riser beside vss.
@@ -37,7 +39,7 @@ Where a sensitive track would run beside another signal, a supply track is place
 Every size is in the table SIZES at the top of layout/sscore.py, written the way the netlists in spice/ give it. A size change in the schematic is a one-line edit of that table, and the placement follows the cells' new outlines. Two rules hold when editing it:
 
 - The feedback resistor xrf and the bias resistor xrb must have an even number of segments, so that both ends come out at the bottom (the script stops otherwise).
-- A multi-finger NMOS with l = 0.15 um must be drawn as one-finger units, because Magic puts every other gate contact of such a device under the channel (see the note on the staggered gate contacts). The script stops on such a cell.
+- A multi-finger NMOS with l = 0.15 um must be drawn as one-finger units, because Magic puts every other gate contact of such a device under the channel (see the note on the staggered gate contact). The script stops on such a cell.
 
 Long res_high_po bodies are cut into equal straight segments joined in series on met1, so the drawn lengths add up to the netlist's l and LVS, which merges series resistors, compares like with like. Each segment is its own device in the extracted netlist, though, and the kit's model gives every device its own head resistance (about 0.96 kohm for a 0.35 um body at typ). The extracted resistors are therefore a little higher than the schematic ones.
 
@@ -58,7 +60,7 @@ Every port is labelled on met2 in the top cell.
 | Port | Where |
 |---|---|
 | vco_p, vco_n | Top track, at the left and right ends |
-| vdd, vss | Supply tracks of the first channel; their risers run down the right and left edges |
+| vdd, vss | Supply tracks of the first channel, with risers down the right (vdd) and left (vss) edges |
 | ck, ckb | Gate tracks of the transmission gates, first channel |
 | pulse | Channel under the sampler, feeding the pulse buffers |
 | vctrl | Channel under the sampler, at the follower's gate track |
@@ -107,8 +109,21 @@ With `layout` set on the core's cell, every whole-circuit bench simulates the ex
 | h3_pct, schematic | 1.21 | 1.90 | 3.81 |
 | h3_pct, extracted | 2.30 | 2.47 | 2.26 |
 
+The core's own rows in the whole-circuit configuration, run the same way on the extracted core (sscore_dc and sscore_pulse with `signoff sim`), come out as follows.
+
+| Row | Figure | typ | slow_cold | fast_hot | Verdict |
+|---|---|---|---|---|---|
+| sscore_h3 | h3_pct, at most 10 | 2.30 | 2.47 | 2.26 | met |
+| sscore_kpd_typ, _slow_cold, _fast_hot | kpd_v_per_rad, window per corner | 0.196 | 0.130 | 0.265 | missed at typ and slow_cold |
+| sscore_linear | linear_ratio, at least 1 | 1.5 | 1.5 | 1.5 | met |
+| sscore_charge | q_error_pct, at most 10 | 3.28 | 1.24 | 3.44 | met |
+| sscore_charge_late | q_late_pct, at most 5 | 3.44 | 4.21 | 2.88 | met |
+| sscore_power | power_mw at typ, at most 0.45 | 0.483 | | | missed, as on the schematic |
+
 The extracted core's detector gain is about 0.70 of the schematic's at every corner, which puts it under the sscore_kpd_typ and sscore_kpd_slow_cold windows (0.22 and 0.176 V/rad at least). The note on the extracted detector gain has the breakdown. The loss comes from capacitance the schematic does not carry: the x node's coupling to the inverter output adds to the 18.4 fF feedback cap, and the hold nodes carry about 25 fF beside their 102 fF. The layout can't remove the MIM fringe, so the sizes of the inverter's capacitors and of the hold caps must count it.
+
+On the extracted core sscore_pulse takes 91 to 103 CPU seconds a corner, sscore_dc 26 to 30 and sampler_sweep 16 to 18, 1.3 to 2 times the schematic's.
 
 ## Not run
 
-The extracted core has not been run with mismatch samples, at the corner crossings, or with resistance extraction. Of the whole-circuit benches only the sampler sweep was run on it. Antenna and density rules are not checked.
+The extracted core has not been run with mismatch samples, at the corner crossings, or with resistance extraction. The loop benches (lock_pins, lock, mc and phase_step) have not been run with it. Antenna and density rules are not checked.
