@@ -6,11 +6,11 @@ BUILD := build
 
 RTL := rtl/bandsearch.sv rtl/bandsearch_cosim.sv
 
-.PHONY: all build rtl setup test signoff check pending crossings clean
+.PHONY: all build rtl layout setup test signoff check pending crossings clean
 
 all: signoff
 
-build: setup rtl
+build: setup rtl layout
 
 # Python packages of the measurements, model and tests
 setup: $(BUILD)/python-packages.stamp
@@ -25,6 +25,9 @@ rtl: $(BUILD)/rtl/bandsearch.vvp
 $(BUILD)/rtl/bandsearch.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $(RTL)
+
+layout:
+	$(PYTHON) layout/sscore.py
 
 test: build
 	$(PYTHON) -m pytest -q tests
