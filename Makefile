@@ -32,8 +32,11 @@ layout:
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# every configuration, each to its own verdict
+CONFIGS := signoff/sscore.toml signoff/nascent_clock.toml
+
 signoff: build
-	$(SIGNOFF) run signoff/nascent_clock.toml
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending (open items, each with its reason):"
