@@ -1,18 +1,20 @@
 * isolation inverter, capacitive feedback
 
-.subckt isoinv vdd vss in out
+* The parent joins gate and feedback, so a loop-gain bench can split the bias
+* loop at this port without moving its operating point.
+.subckt isoinv vdd vss in out gate feedback
 
-* input branch: 38 k into 9.2 fF puts a pole near 450 MHz under the ring's third harmonic
-xrin in a vss sky130_fd_pr__res_high_po w=0.35 l=40
-xcin a x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* input branch: 19 k into 18.4 fF keeps the pole near 450 MHz, under the ring's third harmonic
+xrin in a vss sky130_fd_pr__res_high_po w=0.35 l=14.2
+* two units against the two of feedback, for a gain near 1 from the ring's 0.9 V swing
+xcin a gate sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 
-* two units of feedback against one of input hold the gain near 1/2 at every MIM corner
-xcf out x sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+xcf out feedback sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
 * 100 k bias path, 4.5x the 384 MHz reactance of the feedback cap
-xrf out x vss sky130_fd_pr__res_high_po w=0.35 l=107
+xrf out feedback vss sky130_fd_pr__res_high_po w=0.35 l=107
 
 * lvt keeps the trip current up at slow_cold; 94 uA at typ, trip point near 0.83 V
-xn out x vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xp out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xn out gate vss vss sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xp out gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 .ends isoinv

@@ -6,8 +6,8 @@
 
 .subckt sscore vdd vss vco_p vco_n ck ckb pulse vctrl
 
-xisop vdd vss vco_p bufp isoinv
-xison vdd vss vco_n bufn isoinv
+xisop vdd vss vco_p bufp biasp biasp isoinv
+xison vdd vss vco_n bufn biasn biasn isoinv
 
 xsampler vdd vss bufp bufn ck ckb holdp holdn sampler
 
