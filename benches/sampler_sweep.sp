@@ -3,18 +3,19 @@ sampler_sweep: held differential voltage over one VCO period
 * The VCO runs at 384 MHz + 32 MHz / 16, so each reference cycle samples 1/16 of a period later.
 .param fvco = 386e6
 .param tref = 31.25n
-.param tedge = 0.5n
+.param tedge = 0.35n
+.param vring = 0.9
 .param tfirst = 2n
 .csparam tref = {tref}
 .csparam tfirst = {tfirst}
 
 vdd vdd 0 {vdd}
 
-* ring-like drive, 0.4 ns 10-90 ramps through the ring's few kohm
-vsrcp srcp 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
-vsrcn srcn 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
-rsrcp srcp vco_p 3k
-rsrcn srcn vco_n 3k
+* ring-like drive from 0 to the ring's own rail, 0.2 to 0.6 V in about 160 ps, through 2 k
+vsrcp srcp 0 pulse(0 {vring} 0 {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
+vsrcn srcn 0 pulse({vring} 0 0 {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
+rsrcp srcp vco_p 2k
+rsrcn srcn vco_n 2k
 
 * ck falls and ckb rises at each reference rising edge
 vckin ckin 0 pulse(0 {vdd} {tfirst} 100p 100p {tref/2-100p} {tref})

@@ -3,7 +3,8 @@ sscore_pulse: charge per pulse near the locking zero crossing
 .param fvco = 386e6
 .param tdelay = 0
 .param tref = 31.25n
-.param tedge = 0.5n
+.param tedge = 0.35n
+.param vring = 0.9
 .param tfirst = 2n
 .param tpulse = 5n
 .csparam fsweep = {fvco}
@@ -16,11 +17,11 @@ vdd vdd 0 {vdd}
 * the core has its own supply, so its current can be read
 vddcore vddcore 0 {vdd}
 
-* ring-like drive, 0.4 ns 10-90 ramps through the ring's few kohm
-vsrcp srcp 0 pulse(0 {vdd} {tdelay} {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
-vsrcn srcn 0 pulse({vdd} 0 {tdelay} {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
-rsrcp srcp vco_p 3k
-rsrcn srcn vco_n 3k
+* ring-like drive from 0 to the ring's own rail, 0.2 to 0.6 V in about 160 ps, through 2 k
+vsrcp srcp 0 pulse(0 {vring} {tdelay} {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
+vsrcn srcn 0 pulse({vring} 0 {tdelay} {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
+rsrcp srcp vco_p 2k
+rsrcn srcn vco_n 2k
 
 * ck falls and ckb rises at each reference rising edge
 vckin ckin 0 dc 0 pulse(0 {vdd} {tfirst} 100p 100p {tref/2-100p} {tref})
