@@ -24,26 +24,24 @@ cwire_pulse pulse 0 6f
 cwire_ref_clk ref_clk 0 4f
 cwire_cp_en cp_en 0 5f
 
-* sampler load: two sides of series R, pass gate and 100 fF hold cap
-xhalf_top vdd half 0 sky130_fd_pr__res_high_po w=0.35 l=20
-xhalf_bottom half 0 0 sky130_fd_pr__res_high_po w=0.35 l=20
-xseries_p half track_p 0 sky130_fd_pr__res_high_po w=0.35 l=4
-xseries_n half track_n 0 sky130_fd_pr__res_high_po w=0.35 l=4
-xpass_np track_p ck hold_p 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpass_pp track_p ckb hold_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpass_nn track_n ck hold_n 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpass_pn track_n ckb hold_n vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xhold_p hold_p 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xhold_n hold_n 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* next stage: the sampling core, its ring nodes driven ring-like and vctrl held through the filter's R and C2
+vring_p ring_src_p 0 pulse(0 0.9 0 0.35n 0.35n {0.5/386e6-0.35n} {1/386e6})
+vring_n ring_src_n 0 pulse(0.9 0 0 0.35n 0.35n {0.5/386e6-0.35n} {1/386e6})
+rring_p ring_src_p vco_p 2k
+rring_n ring_src_n vco_n 2k
+vfilter filter 0 {vdd/2}
+rfilter filter vctrl 37k
+cfilter vctrl 0 0.27p
+xcore vdd 0 vco_p vco_n ck ckb pulse vctrl sscore
+cwire_vco_p vco_p 0 6f
+cwire_vco_n vco_n 0 6f
+cwire_vctrl vctrl 0 6f
 
-* transconductor load on pulse: its complement inverter and the switch gates
-xload_inv_p load_pulseb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xload_inv_n load_pulseb pulse 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xload_switch_n half pulse half 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xload_dummy_p half pulse half vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* band-search load on ref_clk
+* ref_clk loads: the band search's buffer and the VCO reference's clock inverter
 xref_clk_load ref_clk 0 0 vdd vdd ref_clk_buf sky130_fd_sc_hd__buf_1
+xvco_clk_n vco_clk ref_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xvco_clk_p vco_clk ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+cwire_vco_clk vco_clk 0 2f
 
 .save v(ref_in) v(ck) v(ckb) v(pulse) v(ref_clk) v(vdd) i(vrefbuf)
 
