@@ -3,6 +3,12 @@
 .include pulsegen.spice
 
 .subckt refbuf vdd vss ref_in ck ckb pulse ref_clk cp_en
+xcore vdd vss ref_in ck ckb pulse ref_clk cp_en bias bias refbuf_core
+.ends refbuf
+
+* The bias loop is split at the gate of the self-biased inverter, so that a
+* loop-gain bench can break it there without moving the operating point.
+.subckt refbuf_core vdd vss ref_in ck ckb pulse ref_clk cp_en bias feedback
 
 * input coupling
 * 2.0 fF/um2 * (w + 0.15) * (l + 0.15), 1.0 pF, so the inverter gate takes 99% of the pin swing
@@ -12,7 +18,7 @@ xcouple ref_in bias sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * 75 kohm (0.72k + 1.00k * (l + 0.25)) with 1 pF: the input pole near 2 MHz keeps the
 * loop near 90 degrees of margin, and the bias settles within about 200 ns of the supply
 * ramp even with the sine present.
-xfeedback bias amp vss sky130_fd_pr__res_high_po w=0.35 l=74.3
+xfeedback feedback amp vss sky130_fd_pr__res_high_po w=0.35 l=74.3
 xamp_n amp bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xamp_p amp bias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -46,4 +52,4 @@ xref_clk_p ref_clk refb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 
 xpulsegen vdd vss ck cp_en pulse pulsegen
 
-.ends refbuf
+.ends refbuf_core
