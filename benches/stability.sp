@@ -13,7 +13,7 @@ stability: bias loops of the reference buffer and the isolation inverter, broken
 vdd vdd 0 {vdd}
 
 * reference buffer: 50 ohm source, its own loads, loop split between feedback and bias
-vsource ref_src 0 dc 0
+vsource ref_src 0 dc 0 ac 0
 rsource ref_src ref_in 50
 cwire_ref_in ref_in 0 5f
 xen_drive vdd 0 0 vdd vdd cp_en sky130_fd_sc_hd__buf_1
@@ -42,7 +42,7 @@ cwire_load_n load_n 0 6f
 cwire_load_vctrl load_vctrl 0 6f
 
 * isolation inverter: ring node through 2 k, the sampler in track or hold, loop split on vco_p's side
-vring_p ring_src_p 0 0.45
+vring_p ring_src_p 0 dc 0.45 ac 0
 vring_n ring_src_n 0 0.45
 rring_p ring_src_p vco_p 2k
 rring_n ring_src_n vco_n 2k
@@ -69,7 +69,10 @@ cwire_vctrl vctrl 0 6f
 * Middlebrook's double injection: a voltage run gives Tv = -v(return)/v(forward), a current
 * run gives Ti = -i(return)/i(forward), and T = (Tv*Ti - 1)/(Tv + Ti + 2) holds for a
 * bilateral loop.
-set worst_iso = 180
+set worst_iso = 360
+set refbuf_pm = 360
+set refbuf_unity = 0
+set iso_unity = 0
 foreach mode 1 0
   alterparam track = $mode
   reset
@@ -122,6 +125,10 @@ foreach mode 1 0
       end
       let m = m + 1
     end
+    * a loop with no unity crossing, or with positive feedback at low frequency, has no margin to read
+    if abs(phase[0]) > 90
+      let pm = 360
+    end
     let fu_mhz = fu/1e6
     let dc_db = 20*log10(gain[0])
     echo "$loop, track = $mode: unity at $&fu_mhz MHz, margin $&pm deg, low-frequency gain $&dc_db dB"
@@ -139,17 +146,61 @@ foreach mode 1 0
     end
     let which = which + 1
   end
+
+  * The reference buffer's loop has one pole, so closed, the input transfer to bias is a
+  * high-pass at the loop's pole times (1 + T0).
+  if $mode = 1
+    let t0 = gain_ref[0]
+    let pole_gain = t0/sqrt(2)
+    meas ac fp_ref when gain_ref=pole_gain fall=1
+    let corner = fp_ref*(1 + t0)/1e6
+    set predicted_corner = $&corner
+  else
+    meas ac gain_384 find gain_iso at=384meg
+    meas ac phase_384 find phase_iso at=384meg
+    set iso_gain_384 = $&gain_384
+    set iso_phase_384 = $&phase_384
+  end
 end
+
+* closed-loop check, probes at zero so that both loops are whole, sampler in hold
+alter @vprobe_ref[acmag] = 0
+alter @iprobe_ref[acmag] = 0
+alter @vprobe_iso[acmag] = 0
+alter @iprobe_iso[acmag] = 0
+alter @vsource[acmag] = 1
+alter @vring_p[acmag] = 1
+ac dec 20 1k 100g
+let closed_ref = mag(v(bias)/v(ref_src))
+let closed_iso = mag(v(bufp)/v(ring_src_p))
+meas ac plateau_ref find closed_ref at=1g
+let half_ref = plateau_ref/sqrt(2)
+meas ac corner_ref when closed_ref=half_ref rise=1
+meas ac mid_iso find closed_iso at=384meg
+let refbuf_closed_corner_mhz = corner_ref/1e6
+let refbuf_predicted_corner_mhz = $predicted_corner
+let isoinv_closed_gain = mid_iso
+let isoinv_loop_gain_384m = $iso_gain_384
+let isoinv_loop_phase_384m_deg = $iso_phase_384
+echo "refbuf_closed_corner_mhz = $&refbuf_closed_corner_mhz"
+echo "refbuf_predicted_corner_mhz = $&refbuf_predicted_corner_mhz"
+echo "isoinv_closed_gain = $&isoinv_closed_gain"
+echo "isoinv_loop_gain_384m = $&isoinv_loop_gain_384m"
+echo "isoinv_loop_phase_384m_deg = $&isoinv_loop_phase_384m_deg"
 
 let refbuf_pm_deg = $refbuf_pm
 let refbuf_unity_mhz = $refbuf_unity
 let refbuf_dc_gain_db = $refbuf_dc_gain
 let isoinv_pm_deg = $worst_iso
 let isoinv_unity_mhz = $iso_unity
-echo "refbuf_pm_deg = $&refbuf_pm_deg"
-echo "refbuf_unity_mhz = $&refbuf_unity_mhz"
+if refbuf_pm_deg < 360
+  echo "refbuf_pm_deg = $&refbuf_pm_deg"
+  echo "refbuf_unity_mhz = $&refbuf_unity_mhz"
+end
 echo "refbuf_dc_gain_db = $&refbuf_dc_gain_db"
-echo "isoinv_pm_deg = $&isoinv_pm_deg"
-echo "isoinv_unity_mhz = $&isoinv_unity_mhz"
+if isoinv_pm_deg < 360
+  echo "isoinv_pm_deg = $&isoinv_pm_deg"
+  echo "isoinv_unity_mhz = $&isoinv_unity_mhz"
+end
 .endc
 .end
