@@ -4,7 +4,7 @@
 * loop at this port without moving its operating point.
 .subckt isoinv vdd vss in out gate feedback
 
-* input branch: 19 k into 18.4 fF keeps the pole near 450 MHz, under the ring's third harmonic
+* input branch: 15 k into 18.5 fF puts the pole near 570 MHz, under the ring's third harmonic
 xrin in a vss sky130_fd_pr__res_high_po w=0.35 l=14.2
 * two units against the two of feedback, for a gain near 1 from the ring's 0.9 V swing
 xcin a gate sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2

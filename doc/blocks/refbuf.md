@@ -1,6 +1,6 @@
 # Reference buffer and pulse generator (refbuf, pulsegen)
 
-The reference buffer turns the 32 MHz crystal sine into the sampler's clocks (ck, ckb), the charge-pump pulse (pulse) and a logic clock for the band search (ref_clk). It contains 38 transistors, 18 in refbuf and 20 in pulsegen.
+The reference buffer turns the 32 MHz crystal sine into the sampler's clocks (ck, ckb), the charge-pump pulse (pulse) and a logic clock for the band search (ref_clk). It contains 38 transistors, 18 in refbuf and 20 in pulsegen. The refbuf subcircuit is a single instance of refbuf_core, which holds the whole buffer and brings out the self-biased inverter's gate (bias) and the far end of its feedback resistor (feedback) as two ports. refbuf joins them, and the stability bench splits them to break the bias loop.
 
 ## Design
 
@@ -37,18 +37,57 @@ The width stage charges node late through 14 kohm into 100 fF (the hold capacito
 
 ## Results
 
-All figures come from the schematic, in the testbench refbuf_timing. The testbench drives the pin from the 50 ohm sine and loads ck and ckb with two sampler sides (res_high_po series resistor, 2 um / 4 um pass gate and 100 fF hold cap), pulse with the transconductor's inverter and switch gates, ref_clk with a sky130_fd_sc_hd__buf_1, and every net with its wire capacitance. cp_en comes from a sky130_fd_sc_hd__buf_1 and rises in cycle 3. The timing is read in cycle 7. ck_skew_ps is ckb rising minus ck falling at vdd/2, and pulse_delay_ns is counted from the midpoint of those two crossings. ref_clk_delay_ns is counted from the pin's rising zero crossing.
+All figures come from the schematic, in the testbench refbuf_timing run with `signoff sim` at the named corner. The testbench drives the pin from the 50 ohm sine and loads ck, ckb and pulse with an instance of the sampling core (sscore), whose ring nodes are driven ring-like (0 to 0.9 V through 2 kohm) and whose vctrl is held at vdd/2 through 37 kohm with 0.27 pF, like the loop filter. ref_clk drives the band search's sky130_fd_sc_hd__buf_1 and a 0.42 um / 0.84 um inverter, the load of the VCO's reference clock. Every net carries its wire capacitance. cp_en comes from a sky130_fd_sc_hd__buf_1 and rises in cycle 3. The timing is read in cycle 7. ck_skew_ps is ckb rising minus ck falling at vdd/2, and pulse_delay_ns is counted from the midpoint of those two crossings. ref_clk_delay_ns is counted from the pin's rising zero crossing.
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ck_skew_ps | -20 to 20 | 2.5 | -8.3 | 0.1 |
-| pulse_delay_ns | 4 to 6 | 4.75 | 5.49 | 4.57 |
-| pulse_width_ns | 1.1 to 1.9 | 1.45 | 1.79 | 1.26 |
-| ref_clk_delay_ns | | -0.55 | 0.43 | -0.99 |
-| power_mw | 0.30 at typ | 0.095 | 0.064 | 0.201 |
+| ck_skew_ps | -20 to 20 | -4.1 | -14.4 | -5.3 |
+| pulse_delay_ns | 4 to 6 | 4.75 | 5.50 | 4.57 |
+| pulse_width_ns | 1.1 to 1.9 | 1.45 | 1.79 | 1.27 |
+| ref_clk_delay_ns | | -0.54 | 0.44 | -0.98 |
+| power_mw | 0.30 at typ | 0.097 | 0.066 | 0.204 |
 | pulse_off | 1 | 1 | 1 | 1 |
 
-The testbench takes 17 to 23 CPU seconds a corner.
+The testbench takes 14 to 16 CPU seconds a corner. The core's lvt 8 um gates load ck and ckb more than the first cut's look-alike load did, and the skew at slow_cold moved from -8.3 to -14.4 ps.
+
+### At the crossings
+
+The delay and the width leave their windows where temperature crosses the process corner (ss at 85 C, ff at -40 C). There the resistor's positive temperature coefficient adds to the process shift, so the RC alone spans about +29% and -26%, and the |Vtp| compensation works against it because the temperature moves Vtp the other way. The delay and width rows stay at the three locked corners. What the loop needs at the crossings is that the transconductor has recovered from tracking when the pulse starts, that the pulse ends well before the next track, and that the charge per radian does not move, and pulse_crossing holds those three with rows at -40 and 85 C and 1.7 and 1.9 V at every corner. It reads the buffer's pulse with the same loads as refbuf_timing, in cycle 4 with cp_en high from the start, and then places that pulse on a sampling core (see the sampling core's description for the charge figures).
+
+| Corner | Point | pulse_delay_ns | pulse_width_ns | pulse_end_margin_ns |
+|---|---|---|---|---|
+| typ | -40 C, 1.7 V | 4.30 | 1.41 | 10.04 |
+| typ | -40 C, 1.9 V | 4.17 | 1.31 | 10.47 |
+| typ | 85 C, 1.7 V | 5.39 | 1.61 | 8.35 |
+| typ | 85 C, 1.9 V | 5.46 | 1.56 | 8.52 |
+| slow_cold | -40 C, 1.7 V | 5.50 | 1.79 | 8.48 |
+| slow_cold | -40 C, 1.9 V | 5.04 | 1.61 | 9.25 |
+| slow_cold | 85 C, 1.7 V | 6.39 | 1.94 | 7.02 |
+| slow_cold | 85 C, 1.9 V | 6.41 | 1.88 | 7.22 |
+| fast_hot | -40 C, 1.7 V | 3.43 | 1.10 | 11.22 |
+| fast_hot | -40 C, 1.9 V | 3.46 | 1.06 | 11.49 |
+| fast_hot | 85 C, 1.7 V | 4.50 | 1.30 | 9.55 |
+| fast_hot | 85 C, 1.9 V | 4.57 | 1.26 | 9.77 |
+
+pulse_end_margin_ns (row refbuf_pulse_end, at least 5 ns) is the time from the pulse's fall to the next track phase, the midpoint of ck rising and ckb falling. The loop-gain factor stays within 0.85 to 1.12 at all twelve points, because the sampler's R_s * C_hold moves with the width.
+
+### Stability and start-up
+
+The stability bench instantiates refbuf_core with its bias loop split at the gate and reads the loop gain by Middlebrook's double injection, a voltage run and a current run that together give the loop gain of a bilateral loop without moving the operating point. The source is the 50 ohm pin, and the load is the rest of the buffer with its real next stages (a sampling core, the band search's buffer and the VCO's clock inverter). The margin is read at every unity crossing, and the worst is kept.
+
+The startup bench ramps the supply from zero in 100 ns with the sine running from the start, loads the buffer with the sampling core, and reads the bias node as its mean over one reference cycle, on a 2 ns grid. refbuf_settle_ns is the time after the ramp from which every such mean stays within 10 mV of the mean over the last two cycles of the 600 ns run.
+
+| Figure | Testbench | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| refbuf_pm_deg | stability | at least 60 | 93.6 | 91.9 | 95.6 |
+| refbuf_unity_mhz | stability | | 17.6 | 7.8 | 19.7 |
+| refbuf_dc_gain_db | stability | | 21.3 | 23.3 | 19.3 |
+| refbuf_closed_corner_mhz | stability | | 19.04 | 8.18 | 21.90 |
+| refbuf_predicted_corner_mhz | stability | | 19.23 | 8.36 | 21.93 |
+| refbuf_settle_ns | startup | at most 250 | 133 | 165 | 101 |
+| refbuf_bias_v | startup | | 0.878 | 0.793 | 0.948 |
+
+The loop has one pole, from the 75 kohm and the 1 pF on the bias node, so closed, the transfer from the pin to the bias node is a high-pass whose corner is that pole times one plus the low-frequency loop gain. The stability bench reads the pole from the loop gain (where it has fallen by 3 dB) and compares the corner it predicts with a closed-loop AC run of the same circuit with the probes at zero. At typ the loop gain of 11.7 and its pole at 1.52 MHz predict 19.23 MHz, and the closed loop's corner is 19.04 MHz, 1% apart, as they are at the other two corners. The stability bench takes about 2.7 CPU seconds a corner and the startup bench about 8.5.
 
 ### Other runs
 
@@ -56,14 +95,7 @@ These were run once and are not part of CI.
 
 | Run | ck_skew_ps | pulse_delay_ns | pulse_width_ns |
 |---|---|---|---|
-| refbuf_timing, 5 mismatch samples at typ (range) | -1.4 to 8.9 | 4.65 to 4.83 | 1.41 to 1.46 |
-| refbuf_timing, slow_cold at 85 C | 6.5 | 6.39 | 1.94 |
-| refbuf_timing, fast_hot at -40 C | 0.7 | 3.46 | 1.05 |
-| refbuf_timing, fast_hot at 1.7 V | 0.1 | 4.51 | 1.30 |
-| sampler gates 8 um lvt on each side, typ / slow_cold / fast_hot | -2.1 / -13.8 / -2.3 | 4.75 / 5.50 / 4.57 | 1.45 / 1.79 / 1.26 |
+| refbuf_timing of the first cut, 5 mismatch samples at typ (range), look-alike load | -1.4 to 8.9 | 4.65 to 4.83 | 1.41 to 1.46 |
+| refbuf_timing of the first cut, fast_hot at 1.7 V, look-alike load | 0.1 | 4.51 | 1.30 |
 
-The delay and the width fail at the two temperature crossings, ss at 85 C and ff at -40 C. There the resistor's positive temperature coefficient adds to the process shift, so the RC alone spans about +29% and -26%, and the |Vtp| compensation works against it because the temperature moves Vtp the other way. No RC-derived time can hold a window of plus or minus 20% there, so this is open.
-
-### Stability and start-up
-
-The project's stability and startup testbenches judge these. During design a development deck (not committed) estimated them. With the loop broken after the feedback resistor, the loop gain is 19 to 23 dB, crossing over at 7.8 MHz (slow_cold) to 19.6 MHz (fast_hot) with 92 to 96 degrees of phase margin. From a 100 ns supply ramp with the pin at 0 V, the bias is within 10 mV of its final value 17 to 69 ns after the ramp ends. With the sine running, the bias averaged over each reference cycle is within 10 mV 125 to 190 ns after the ramp ends.
+Not run yet: mismatch samples with the real load, and the crossings of transistors against the opposite passives.

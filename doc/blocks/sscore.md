@@ -2,15 +2,17 @@
 
 The sampling core is the phase detector and charge pump of the loop. Two isolation inverters buffer the ring nodes vco_p and vco_n, a differential track-and-hold samples their outputs at each rising reference edge, and a degenerated transconductor turns the held differential voltage into current, which a short pulse lets into vctrl. At lock the sample sits on a zero crossing of the held waveform, so the held voltage is the phase error times the detector gain K_PD. The block has 28 MOSFET instances (49 devices counting m copies): 4 in the isolation inverters, 4 in the sampler and 20 in the transconductor.
 
-The architecture plan asked for about 1.4 V of held swing with Gm = 25 uA/V. At slow_cold that swing takes the transconductor's gates to 0.08 V and 1.48 V, and no degenerated pair stays linear there, so we held the swing near 0.3 V peak differential and raised Gm to about 100 uA/V. The product K_PD * Gm * T_pulse, the charge per radian, stays at the plan's 45 fC/rad at typ.
+The architecture plan asked for about 1.4 V of held swing with Gm = 25 uA/V. At slow_cold that swing takes the transconductor's gates to 0.08 V and 1.48 V, and no degenerated pair stays linear there, so we held the swing near 0.3 V peak differential and raised Gm to about 100 uA/V. The product K_PD * Gm * T_pulse, the charge per radian, is the plan's 47 fC/rad at typ with the reference buffer's own pulse.
 
 ## Design
 
 ### Isolation inverters (isoinv)
 
-Each inverter is an lvt pair (1.7 um / 0.15 um NMOS, 2.8 um / 0.35 um PMOS) with capacitive feedback. The ring node drives the inverter's input through 38 kohm and a 9.2 fF MIM (one 2 x 2 um unit), and two such units plus a 100 kohm res_high_po feed back from the output. The resistor sets the bias at the trip point (0.83 V at typ), and the capacitor ratio sets the gain near 1/2 whatever the MIM corner. The loop gain at 384 MHz is only about 1.6, so the closed-loop gain (about 0.21 at typ) still follows the inverter's gm in part. The 38 kohm and 9.2 fF put a pole near 450 MHz, which cuts the ring's third harmonic by half before the sampler cuts it again. The two inverters draw 94 uA each at typ (0.34 mW together).
+Each inverter is an lvt pair (1.7 um / 0.15 um NMOS, 2.8 um / 0.35 um PMOS) with capacitive feedback. The ring node drives the inverter's input through 15 kohm and 18.5 fF of MIM (two 2 x 2 um units), and two more units plus a 100 kohm res_high_po feed back from the output. The resistor sets the bias at the trip point (0.83 V at typ), and the equal capacitors set the gain near 1 whatever the MIM corner. The ring's nodes swing only from 0 V to the ring's own rail (0.89 V at typ, 0.95 V at slow_cold and 0.84 V at fast_hot), so a gain of 1 gives the inverter output the same swing as the first cut's gain of 1/2 did from a full-swing drive. The loop gain at 384 MHz is 3.8 with the sampler in hold and about 1.2 while it tracks, so the closed-loop gain (0.62 at typ in hold) still follows the inverter's gm in part. The 15 kohm and 18.5 fF put a pole near 570 MHz, which cuts the ring's third harmonic before the sampler cuts it again. The two inverters draw 94 uA each at typ (0.34 mW together).
 
-The input branch also isolates the ring: a ring node sees 9.2 fF through 38 kohm, and the sampler's kickback barely reaches it. The self-bias loop runs from out through the 100 kohm and the feedback capacitor to the input node x, which is where a loop-gain run breaks it.
+The input branch also isolates the ring: a ring node sees 18.5 fF through 15 kohm, and the sampler's kickback barely reaches it. Note that the extra unit loads the ring node, and a development run with the real VCO showed the ring 1.5% slower for it (see the note on the real ring's swing).
+
+The self-bias loop runs from out through the 100 kohm and the feedback capacitor to the gate. The subcircuit has the gate and the far end of the feedback network as two ports (gate and feedback), and sscore joins them (nodes biasp and biasn). The stability bench builds the core from the block files and splits that port for its loop-gain run, so it keeps working when the whole-circuit benches take the extracted core.
 
 ### Sampler
 
@@ -28,25 +30,37 @@ Here is the charge budget at typ, with the figures from the schematic runs below
 
 | Quantity | Value |
 |---|---|
-| Held peak, differential | 0.30 V |
-| K_PD at the zero crossing | 0.28 V/rad |
+| Held peak, differential | 0.33 V |
+| K_PD at the zero crossing | 0.30 V/rad |
 | Gm | 102 uA/V |
-| T_pulse (testbench) | 1.52 ns |
-| Charge per radian, K_PD * Gm * T_pulse | 43.6 fC/rad |
-| Charge per radian, measured | 46.7 fC/rad |
+| T_pulse (sscore_pulse's own buffer) | 1.52 ns |
+| Charge per radian, K_PD * Gm * T_pulse | 46.5 fC/rad |
+| Charge per radian, measured in sscore_pulse | 49.9 fC/rad |
+| Charge per radian with the reference buffer's 1.45 ns pulse, measured in pulse_crossing | 47.7 fC/rad |
 
 ### Headroom at slow_cold
 
-At 1.7 V and -40 C the held peak is 0.20 V, so the gates stay within 0.78 +- 0.10 V. The lvt pair needs 0.65 V of gate-source voltage there, and the sources sit at 0.13 V with no input. At the held peak the low side's source falls to 75 mV, and at 1.5 times the peak to 60 mV. The tail sinks are in weak inversion, where about four thermal voltages (80 mV at -40 C) keep them saturated, so this is the tightest point of the block, and sscore_dc still finds the current within 5% of the tangent out to 1.5 times the held peak. On the drain side the mirror diode sits at 0.63 to 0.87 V and the output at 0.51 to 0.60 V with vctrl = 0.55 V, which leaves the input devices at least 0.27 V of drain-source voltage. These node voltages come from an operating-point run with the hold caps forced. The note on slow_cold headroom shows the same transconductor with the plan's 1.4 V swing.
+At 1.7 V and -40 C the held peak is 0.24 V, so the gates stay within 0.78 +- 0.12 V. The lvt pair needs about 0.65 V of gate-source voltage there, and the sources sit near 0.13 V with no input, so the low side's source comes within a few tens of mV of ground at the held peak. The tail sinks are in weak inversion, where about four thermal voltages (80 mV at -40 C) keep them saturated, which makes this the tightest point of the block. sscore_dc still finds the current within 5% of the tangent out to 1.35 times the held peak. The note on slow_cold headroom shows the same transconductor with the plan's 1.4 V swing.
 
 ### Over the corners
 
-The held swing moves more than R * C alone, because the inverter's loop gain follows its gm and the drive follows vdd: K_PD is 0.65x of typ at slow_cold and 1.39x at fast_hot. The reference buffer's pulse width is 1.23x and 0.87x of typ at those corners (the reference buffer's block description, Results), so the charge per radian with its pulses is 0.78x and 1.32x of typ, and with the filter resistor's own spread (1.10x and 0.88x) the loop-gain factor of this block is about 0.85x and 1.16x. The kpd rows allow 0.75x to 1.5x of the loop gain at each corner, with the other blocks' factors at their nominal values.
+Gm * R tracks the filter because both are res_high_po, and Kvco / f is held by the VCO, so this block's share of the loop gain is K_PD * T_pulse. Its nominal is the plan's 47 fC/rad at Gm = 100 uA/V, which is 0.47 V ns/rad. The held swing moves more than R * C alone, because the inverter's loop gain follows its gm and the drive follows vdd: K_PD is 0.70x of typ at slow_cold and 1.29x at fast_hot. The reference buffer's pulse is 1.45 ns at typ, 1.79 ns at slow_cold and 1.27 ns at fast_hot, so K_PD * T_pulse is 0.93, 0.81 and 1.05 of nominal.
+
+Each corner's kpd row allows 0.75 to 1.5 of 0.47 V ns/rad divided by that corner's pulse width, which gives these windows.
+
+| Corner | Pulse width (ns) | K_PD window (V/rad) | K_PD (V/rad) | Loop-gain factor |
+|---|---|---|---|---|
+| typ | 1.45 | 0.243 to 0.486 | 0.301 | 0.93 |
+| slow_cold | 1.79 | 0.197 to 0.393 | 0.212 | 0.81 |
+| fast_hot | 1.27 | 0.278 to 0.557 | 0.388 | 1.05 |
+
+The windows need revisiting if the reference buffer's width moves. At the crossings of process with temperature and supply the same factor is read directly, as the charge per radian over Gm with the reference buffer's own pulse (pulse_crossing, loop_gain_factor), and a row holds it within 0.75 to 1.5.
 
 ### Known limits
 
-- The real ring's nodes swing from 0 to 0.89 V (0.95 V at slow_cold, 0.84 V at fast_hot), not rail to rail, which halves K_PD in the loop (0.139 V/rad at typ). Doubling the input capacitor and halving the input resistor restores it (0.261 V/rad). This is open, because it depends on how the ring's outputs end up (see the note on the real ring's swing).
-- Above about 19 uA of output current the follower can no longer hold the dummy node. This happens only for phase errors beyond about 0.65 rad. The output node then runs towards a rail, the pulse adds that node's charge in the direction of the error, and the input device's gate charge pulls its hold cap until the pulse restores it. The end-of-hold waveform keeps an even-order asymmetry of 5% at typ and 8% at fast_hot (held_asym_pct).
+- The VCO's rail is not settled yet, so sampler_sweep also reads K_PD with 0.8 and 1.0 V of ring swing. K_PD goes nearly in proportion to the swing. With 0.8 V at slow_cold it would read 0.188 V/rad, under that corner's window, but the ring's rail is highest at slow_cold.
+- Above about 19 uA of output current the follower can no longer hold the dummy node. This happens only for phase errors beyond about 0.65 rad. The output node then runs towards a rail, the pulse adds that node's charge in the direction of the error, and the input device's gate charge pulls its hold cap until the pulse restores it. The end-of-hold waveform keeps an even-order asymmetry of 6.5% at typ and 8% at fast_hot (held_asym_pct).
+- At ff, -40 C and 1.9 V the held peak grows to 0.44 V and the transconductor's 5% range ends at 0.95 times it (sscore_dc, linear_ratio). One more tail unit a side (m = 10 against 9) brought it to exactly 1.0 with Gm 5% higher, which is no margin, so it is left open on the pending list with the other crossings.
 - The block draws 0.48 mW at typ, against 0.45 mW for these two lines of the plan's power budget. The isolation inverters are within their 0.35 mW (0.34 mW), and the transconductor takes 0.14 mW (57 uA of tail for linearity, 19 uA for the follower, 3.3 uA of bias) against about 0.10 mW.
 
 ## Ports
@@ -54,7 +68,7 @@ The held swing moves more than R * C alone, because the inverter's loop gain fol
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| vco_p, vco_n | in | ring nodes, through 38 kohm and 9.2 fF each |
+| vco_p, vco_n | in | ring nodes, 0 V to the ring's rail, through 15 kohm and 18.5 fF each |
 | ck | in | high while tracking; two 8 um / 0.15 um NMOS gates, about 25 fF |
 | ckb | in | complement of ck; two 8 um / 0.35 um PMOS gates, about 50 fF |
 | pulse | in | active high, about 1.5 ns, 4 to 6 ns into the hold; one minimum inverter of load |
@@ -64,31 +78,56 @@ Charge flows into vctrl when v(holdp) > v(holdn), and the held difference falls 
 
 ## Results
 
-All figures come from the schematic, at the three corners, from the testbenches below run with `signoff sim`. The drive is a trapezoid between 0 and vdd with 0.4 ns 10-90 ramps through 3 kohm for each ring node, ck and ckb come from two sky130_fd_sc_hd__inv_2, and pulse from a sky130_fd_sc_hd__buf_2, 5 ns into the hold. Every external net carries its wire capacitance (6 fF for the ring nodes and vctrl, 11 fF for the clocks and pulse).
+All figures come from the schematic, from the testbenches below run with `signoff sim` at the named corner. Each ring node is driven by a trapezoid from 0 to 0.9 V with 0.35 ns ramps through 2 kohm, which rises from 0.2 to 0.6 V in about 160 ps like the ring. ck and ckb come from two sky130_fd_sc_hd__inv_2 and pulse from a sky130_fd_sc_hd__buf_2, 5 ns into the hold. Every external net carries its wire capacitance (6 fF for the ring nodes and vctrl, 11 fF for the clocks and pulse).
 
 | Figure | Testbench | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| kpd_v_per_rad | sampler_sweep | per corner, see below | 0.282 | 0.185 | 0.390 |
-| h3_pct | sampler_sweep | at most 10 | 1.21 | 1.88 | 3.77 |
-| held_peak_v | sampler_sweep | | 0.303 | 0.202 | 0.397 |
+| kpd_v_per_rad (0.9 V swing) | sampler_sweep | per corner, see above | 0.301 | 0.212 | 0.388 |
+| kpd_0v8_v_per_rad (0.8 V swing) | sampler_sweep | | 0.267 | 0.188 | 0.346 |
+| kpd_1v0_v_per_rad (1.0 V swing) | sampler_sweep | | 0.334 | 0.235 | 0.431 |
+| h3_pct | sampler_sweep | at most 10 | 3.28 | 2.80 | 6.11 |
+| held_peak_v | sampler_sweep | | 0.332 | 0.237 | 0.393 |
 | linear_rad | sampler_sweep | | 6.28 | 6.28 | 6.28 |
-| held_asym_pct | sampler_sweep | | 5.0 | 0.72 | 8.0 |
-| hold_cm_v | sscore_dc | | 0.797 | 0.782 | 0.801 |
-| gm_ua_per_v | sscore_dc | | 102.2 | 98.4 | 112.6 |
-| gm_spread_pct | sscore_dc | | 2.1 | 3.0 | 1.4 |
-| linear_range_v | sscore_dc | | 0.424 | 0.303 | 0.457 |
-| linear_ratio | sscore_dc | at least 1 | 1.40 | 1.50 | 1.15 |
-| q_m20_fc, q_m10_fc, q_0_fc, q_p10_fc, q_p20_fc | sscore_pulse | | 2.60, 1.46, 0.33, -0.79, -1.91 | 0.78, 0.06, -0.65, -1.36, -2.08 | 4.62, 2.89, 1.19, -0.49, -2.17 |
-| q_per_rad_fc | sscore_pulse | | -46.7 | -29.6 | -70.4 |
-| q_pedestal_fc | sscore_pulse | | 0.87 | -0.33 | 2.17 |
-| static_offset_ps | sscore_pulse | | 7.7 | -4.6 | 12.8 |
-| q_error_pct | sscore_pulse | at most 10 | 7.2 | 5.7 | 7.0 |
-| q_late_pct | sscore_pulse | at most 5 | 0.78 | 0.58 | 0.66 |
-| power_mw | sscore_pulse | at most 0.45 at typ | 0.482 | 0.240 | 0.784 |
+| held_asym_pct | sampler_sweep | | 6.5 | 1.9 | 8.0 |
+| hold_cm_v | sscore_dc | | 0.796 | 0.779 | 0.802 |
+| gm_ua_per_v | sscore_dc | | 102.4 | 99.3 | 112.6 |
+| gm_spread_pct | sscore_dc | | 2.1 | 3.1 | 1.4 |
+| linear_range_v | sscore_dc | | 0.415 | 0.320 | 0.452 |
+| linear_ratio | sscore_dc | at least 1 | 1.25 | 1.35 | 1.15 |
+| q_m20_fc, q_m10_fc, q_0_fc, q_p10_fc, q_p20_fc | sscore_pulse | | 2.71, 1.48, 0.28, -0.92, -2.11 | 0.97, 0.14, -0.68, -1.49, -2.31 | 4.57, 2.85, 1.15, -0.52, -2.17 |
+| q_per_rad_fc | sscore_pulse | | -49.9 | -33.9 | -69.8 |
+| q_pedestal_fc | sscore_pulse | | 0.87 | -0.32 | 2.17 |
+| static_offset_ps | sscore_pulse | | 7.3 | -3.9 | 12.9 |
+| q_error_pct | sscore_pulse | at most 10 | 7.2 | 5.9 | 6.8 |
+| q_late_pct | sscore_pulse | at most 5 | 0.71 | 0.53 | 0.65 |
+| power_mw | sscore_pulse | at most 0.45 at typ | 0.482 | 0.241 | 0.784 |
 
-The kpd windows are 0.22 to 0.43 V/rad at typ, 0.176 to 0.353 V/rad at slow_cold and 0.25 to 0.50 V/rad at fast_hot. Each is 0.75 to 1.5 of 0.29 V/rad divided by that corner's pulse width against typ (1.23 and 0.87), and they need revisiting if the reference buffer's width moves. power_mw misses its row at typ (0.482 against 0.45), as described above.
+power_mw misses its row at typ (0.482 against 0.45), as described above, and stays on the pending list.
 
-An operating-point run in track mode gave these currents.
+The reference buffer's own pulse is placed on the core at the crossings of process with temperature and supply by pulse_crossing (its rows sscore_recovered and sscore_loop_gain, and the reference buffer's refbuf_pulse_end). Each cell gives q_late_pct, then loop_gain_factor.
+
+| Corner | -40 C, 1.7 V | -40 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
+|---|---|---|---|---|
+| typ | 1.04, 0.97 | 0.78, 1.01 | 0.76, 0.99 | 0.53, 1.04 |
+| slow_cold | 0.42, 0.85 | 0.61, 0.93 | 0.42, 0.87 | 0.41, 0.93 |
+| fast_hot | 2.17, 1.03 | 1.95, 1.08 | 1.45, 1.07 | 0.85, 1.12 |
+
+q_late_pct must stay under 5% and loop_gain_factor within 0.75 to 1.5, and both hold at all twelve points. The pulse starts as early as 3.43 ns into the hold (fast_hot at -40 C), where the transconductor has recovered to within 2.2%. At typ, 27 C and 1.8 V the same bench reads K_PD = 0.303 V/rad, Gm = 101.8 uA/V, 47.7 fC/rad with the 1.45 ns pulse, a loop-gain factor of 1.00 and q_late_pct 0.90.
+
+sampler_sweep and sscore_dc were also run at two of the crossings.
+
+| Figure | ss, 85 C, 1.7 V | ff, -40 C, 1.9 V |
+|---|---|---|
+| kpd_v_per_rad | 0.197 | 0.456 |
+| h3_pct | 3.85 | 6.86 |
+| held_peak_v | 0.227 | 0.437 |
+| linear_rad | 6.28 | 1.06 |
+| gm_ua_per_v | 84.5 | 129.9 |
+| linear_ratio | 1.50 | 0.95 |
+
+At ff and -40 C the held waveform is 10% asymmetric (held_asym_pct 10.3), which is why linear_rad reads short there, and the transconductor's range falls just short of the held peak.
+
+An operating-point run of the first cut in track mode gave these currents. The isolation inverters' devices and bias are unchanged since.
 
 | Current | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -97,17 +136,49 @@ An operating-point run in track mode gave these currents.
 | Follower tail (uA) | 19 | 16 | 24 |
 | Bias (uA) | 3.3 | 2.8 | 4.1 |
 
+### Stability and start-up of the isolation inverters
+
+The stability bench splits the isolation inverter's bias loop at its gate and feedback ports and reads the loop gain by Middlebrook's double injection (a voltage run and a current run, which together give the loop gain of a bilateral loop without moving the operating point). The source is the ring-like 2 kohm, and the load is the sampler and transconductor, with the sampler tracking and then holding. The phase margin is read at every unity crossing and the worst is kept. The loop gain is 22 dB at low frequency, falls to 3.8 at 384 MHz in hold and to about 1.2 while the sampler tracks, and crosses unity near 5 GHz.
+
+| Figure | Limit | typ | slow_cold | fast_hot |
+|---|---|---|---|---|
+| isoinv_pm_deg (worse of track and hold) | at least 60 | 113.9 | 111.8 | 118.0 |
+| isoinv_unity_mhz | | 5344 | 3812 | 5809 |
+| isoinv_loop_gain_384m (hold) | | 3.79 | 3.98 | 2.89 |
+| isoinv_loop_phase_384m_deg (hold) | | -27.2 | -39.0 | -20.7 |
+| isoinv_closed_gain (at 384 MHz, hold) | | 0.617 | 0.573 | 0.619 |
+| isoinv_settle_ns | at most 250 | 0 | 0 | 0 |
+
+As a closed-loop check at typ, the gain with an ideal amplifier is the feedback impedance over the input impedance, 100 kohm in parallel with 18.5 fF against 17 kohm (15 kohm and the 2 kohm source) in series with 18.5 fF, which is 0.78 at 384 MHz. With the loop gain of 3.79 at -27 degrees, T / (1 + T) is 0.81, so the closed loop should pass 0.63, and the bench's closed-loop run of the whole inverter reads 0.617. The reference buffer's description has the same check on its own loop.
+
+The startup bench ramps the supply from zero in 100 ns with the 32 MHz sine running and the ring held stopped (vco_p rising with the supply to 0.9 V, vco_n at 0 V), and reads each bias as its mean over one reference cycle. isoinv_settle_ns is the later of the two inverters. It reads 0 because the bias loop's time constant is a few ns, so the first whole reference cycle after the ramp is already within 10 mV of the final value.
+
 ### Testbenches
 
-sampler_sweep runs the ring drive at 384 MHz + 32 MHz / 16, so each reference cycle samples 1/16 of a VCO period later. It reads the held differential voltage 0.2 ns before each track starts, over 16 cycles after two warm-up cycles, and fits a Fourier series to the seventh harmonic. kpd_v_per_rad is the mean slope at the two zero crossings, h3_pct is the third harmonic against the fundamental, held_peak_v is the largest magnitude of the series, and linear_rad is the phase range around the crossings where the waveform stays within 10% of the fundamental's amplitude from its sine fit (2 pi means everywhere). held_asym_pct is |max + min| / (max - min) of the 16 samples. It takes 13 to 24 CPU seconds a corner.
+sampler_sweep runs the ring drive at 384 MHz + 32 MHz / 16, so each reference cycle samples 1/16 of a VCO period later. It reads the held differential voltage 0.2 ns before each track starts, over 16 cycles after two warm-up cycles, and fits a Fourier series to the seventh harmonic. kpd_v_per_rad is the mean slope at the two zero crossings, h3_pct is the third harmonic against the fundamental, held_peak_v is the largest magnitude of the series, and linear_rad is the phase range around the crossings where the waveform stays within 10% of the fundamental's amplitude from its sine fit (2 pi means everywhere). held_asym_pct is |max + min| / (max - min) of the 16 samples. The sweep is repeated with 0.8 and 1.0 V of ring swing for kpd_0v8_v_per_rad and kpd_1v0_v_per_rad.
 
-sscore_dc first runs the same sweep for the held peak and the hold common mode. It then holds ck low and pulse high and forces the hold caps through resistors that stay at 1 Tohm during the transient. At vctrl = 0.55, 0.85 and 1.15 V it sweeps the differential input over +-1.5 times the held peak in 61 points. gm_ua_per_v is the slope at zero with vctrl = 0.85 V, and linear_range_v is the smallest, over the three levels, of the largest input for which the output current stays within 5% of the tangent at zero on both sides. The range is capped at 1.5 times the held peak, so linear_ratio = 1.5 means the whole sweep passed. It takes 15 to 23 CPU seconds a corner.
+sscore_dc first runs the same sweep for the held peak and the hold common mode. It then holds ck low and pulse high and forces the hold caps through resistors that stay at 1 Tohm during the transient. At vctrl = 0.55, 0.85 and 1.15 V it sweeps the differential input over +-1.5 times the held peak in 61 points. gm_ua_per_v is the slope at zero with vctrl = 0.85 V, and linear_range_v is the smallest, over the three levels, of the largest input for which the output current stays within 5% of the tangent at zero on both sides. The range is capped at 1.5 times the held peak, so linear_ratio = 1.5 means the whole sweep passed.
 
-sscore_pulse holds vctrl with a source and integrates its current from 1 ns before to 3 ns after each pulse. A 16-phase sweep first finds the falling zero crossing. Two runs at 384 MHz plus 122.9 kHz then step the sampling instant by 10 ps a cycle from -20 ps to +20 ps around it, with the pulse 5 ns and then 6 ns into the hold, at a 5 ps largest step. Closing the hold caps onto forced sources gives the DC Gm of the same core. q_error_pct compares each offset's charge, less that at zero offset, with Gm times the held voltage's change times the pulse width at vdd/2, and takes the worst of the four. The charge at zero offset, less Gm * V_held * T_pulse, is q_pedestal_fc, and static_offset_ps is the phase at which the loop cancels it. q_late_pct is the change in charge per radian when the pulse starts 1 ns later. power_mw is the core's own supply current over one reference cycle, near lock, times vdd. It takes 51 to 80 CPU seconds a corner.
+sscore_pulse holds vctrl with a source and integrates its current from 1 ns before to 3 ns after each pulse. A 16-phase sweep first finds the falling zero crossing. Two runs at 384 MHz plus 122.9 kHz then step the sampling instant by 10 ps a cycle from -20 ps to +20 ps around it, with the pulse 5 ns and then 6 ns into the hold, at a 5 ps largest step. Closing the hold caps onto forced sources gives the DC Gm of the same core. q_error_pct compares each offset's charge, less that at zero offset, with Gm times the held voltage's change times the pulse width at vdd/2, and takes the worst of the four. The charge at zero offset, less Gm * V_held * T_pulse, is q_pedestal_fc, and static_offset_ps is the phase at which the loop cancels it. q_late_pct is the change in charge per radian when the pulse starts 1 ns later. power_mw is the core's own supply current over one reference cycle, near lock, times vdd.
+
+pulse_crossing first runs the reference buffer from its 50 ohm sine, loaded by its own sampling core, and reads the pulse delay and width in cycle 4 and the time from the pulse's end to the next track phase. It then powers the buffer down and runs sscore_pulse's method on a second core, with the pulse placed at the buffer's delay and width (placed_delay_ns and placed_width_ns check the placement) and then 1 ns later. loop_gain_factor is the charge per radian over the DC Gm, against 0.47 V ns/rad.
+
+| Testbench | CPU seconds, typ | slow_cold | fast_hot |
+|---|---|---|---|
+| sampler_sweep | 28 | 27 | 28 |
+| sscore_dc | 11 | 11 | 10 |
+| sscore_pulse | 36 | 32 | 36 |
+| stability | 2.6 | 2.7 | 2.8 |
+| startup | 8.6 | 8.6 | 8.3 |
+| pulse_crossing, each of four points | about 100 | about 100 | about 100 |
+
+### Planted fault
+
+tests/faults/sampler_pmos_on_ck.patch wires the sampler's PMOS gates to ck instead of ckb, so each transmission gate's PMOS conducts during hold and the hold caps keep following the inverters while the pulse integrates. Its [[fault]] expects the row sscore_charge to fail. On a patched copy sscore_pulse read q_error_pct 121.3 at typ, 122.5 at slow_cold and 117.7 at fast_hot, against 7.2, 5.9 and 6.8 on the clean tree (limit 10). sampler_sweep also moved, to K_PD = 0.224 V/rad at typ.
 
 ### Other runs
 
-These ran once during design and are not part of CI.
+These ran once during design on the first cut (one input unit and 38 kohm, driven rail to rail) and are not part of CI. They were not repeated after the gain was restored.
 
 | Run | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -120,4 +191,4 @@ These ran once during design and are not part of CI.
 
 The ripple runs read the fundamental over one reference cycle after removing the slow drift. The real-ring runs read 42 samples against the ring's own zero crossings and fit five harmonics by least squares.
 
-Not run yet: mismatch samples, the corner crossings (ss at 85 C, ff at -40 C and at 1.7 V), the extracted layout, and the .noise estimates of kT/C and transconductor noise. The project's stability and startup benches judge the isolation inverter's loop and its start-up.
+Not run yet: the restored core with the real ring (the VCO is being redesigned), mismatch samples, the extracted layout, and the .noise estimates of kT/C and transconductor noise. Of the crossings only those in the tables above were run, and the whole loop's phase step has not been rerun with the restored gain.

@@ -10,4 +10,4 @@ res_high_po has a positive temperature coefficient in the kit, so at ss and 85 C
 
 ## Status
 
-Open. The width must follow R_s * C_hold (the design review, DR7), so it cannot be made flat, and no RC-derived time holds a window of plus or minus 20% when the RC spans nearly plus or minus 30%. Note that the loop gain product (K_PD times the width) still stays steady there, since the sampler's own RC moves the same way.
+The delay and width rows stay at the three locked corners and are not loosened. The width must follow R_s * C_hold (the design review, DR7), so it cannot be made flat, and no RC-derived time holds a window of plus or minus 20% when the RC spans nearly plus or minus 30%. The loop needs three things of the pulse at the crossings instead, and pulse_crossing holds each with a row at -40 and 85 C and 1.7 and 1.9 V at every corner: the transconductor has recovered when the pulse starts (charge per radian within 2.2% of its value 1 ns later at worst, fast_hot at -40 C and 1.7 V), the pulse ends at least 7.0 ns before the next track (slow_cold at 85 C and 1.7 V), and the loop-gain factor stays within 0.85 to 1.12, since the sampler's own RC moves the same way as the width.

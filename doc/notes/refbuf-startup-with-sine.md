@@ -10,4 +10,4 @@ While the sine drives the inverter into saturation, the loop gain seen by the av
 
 ## Fix
 
-The feedback resistor is now 75 kohm. The same deck gives 125 to 190 ns after the ramp with the sine, and 17 to 69 ns without it, while the loop keeps 92 to 96 degrees of phase margin. The project's own startup and stability testbenches will judge the final figures.
+The feedback resistor is now 75 kohm. The same deck gives 125 to 190 ns after the ramp with the sine, and 17 to 69 ns without it, while the loop keeps 92 to 96 degrees of phase margin. The startup testbench, with the sampling core as the load, now reads 133, 165 and 101 ns after the ramp at typ, slow_cold and fast_hot, and the stability testbench 93.6, 91.9 and 95.6 degrees.
