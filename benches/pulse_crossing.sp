@@ -45,7 +45,7 @@ cwire_load_p load_p 0 6f
 cwire_load_n load_n 0 6f
 cwire_load_vctrl load_vctrl 0 6f
 
-* core under test: ring-like drive, clocks from standard cells, pulse placed as the buffer's
+* core under test, its pulse placed as the buffer's
 vddcore vddcore 0 {vdd}
 vsrcp srcp 0 pulse(0 {vring} {tdelay} {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
 vsrcn srcn 0 pulse({vring} 0 {tdelay} {tedge} {tedge} {0.5/fvco-tedge} {1/fvco})
@@ -210,7 +210,7 @@ foreach tp $&start $&later
   set late = 1
 end
 
-* DC Gm of the same core: hold caps forced, ck low, pulse high
+* DC Gm of the same core, hold caps forced
 alter rforcep = 1m
 alter rforcen = 1m
 alter vckin dc = $&vsupply
@@ -222,7 +222,7 @@ let iout = i(vctrl)
 let gm = (iout[4] - iout[0])/40m
 
 * Gm * R of the filter tracks, so K_PD * T_pulse alone sets this block's share of the
-* loop gain; nominal is 47 fC/rad at 100 uA/V
+* loop gain. Its nominal is 47 fC/rad at 100 uA/V.
 let q_per_rad_fc = abs($q_per_rad)*1e15
 let kpd_v_per_rad = abs($kpd)
 let gm_ua_per_v = gm*1e6

@@ -24,7 +24,7 @@ cwire_pulse pulse 0 6f
 cwire_ref_clk ref_clk 0 4f
 cwire_cp_en cp_en 0 5f
 
-* next stage: the sampling core, its ring nodes driven ring-like and vctrl held through the filter's R and C2
+* sampling core, ring-like drive, vctrl held through the filter's R and C2
 vring_p ring_src_p 0 pulse(0 0.9 0 0.35n 0.35n {0.5/386e6-0.35n} {1/386e6})
 vring_n ring_src_n 0 pulse(0.9 0 0 0.35n 0.35n {0.5/386e6-0.35n} {1/386e6})
 rring_p ring_src_p vco_p 2k
@@ -37,7 +37,7 @@ cwire_vco_p vco_p 0 6f
 cwire_vco_n vco_n 0 6f
 cwire_vctrl vctrl 0 6f
 
-* ref_clk loads: the band search's buffer and the VCO reference's clock inverter
+* band search's buffer and the VCO reference's clock inverter
 xref_clk_load ref_clk 0 0 vdd vdd ref_clk_buf sky130_fd_sc_hd__buf_1
 xvco_clk_n vco_clk ref_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xvco_clk_p vco_clk ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

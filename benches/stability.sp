@@ -12,7 +12,7 @@ stability: bias loops of the reference buffer and the isolation inverter, broken
 
 vdd vdd 0 {vdd}
 
-* reference buffer: 50 ohm source, its own loads, loop split between feedback and bias
+* reference buffer loop, split between feedback and bias
 vsource ref_src 0 dc 0 ac 0
 rsource ref_src ref_in 50
 cwire_ref_in ref_in 0 5f
@@ -41,7 +41,7 @@ cwire_load_p load_p 0 6f
 cwire_load_n load_n 0 6f
 cwire_load_vctrl load_vctrl 0 6f
 
-* isolation inverter: ring node through 2 k, the sampler in track or hold, loop split on vco_p's side
+* isolation inverter loop, split on vco_p's side
 vring_p ring_src_p 0 dc 0.45 ac 0
 vring_n ring_src_n 0 0.45
 rring_p ring_src_p vco_p 2k
