@@ -87,7 +87,7 @@ The startup bench ramps the supply from zero in 100 ns with the sine running fro
 | refbuf_settle_ns | startup | at most 250 | 133 | 165 | 101 |
 | refbuf_bias_v | startup | | 0.878 | 0.793 | 0.948 |
 
-The loop has one pole, from the 75 kohm and the 1 pF on the bias node, so closed, the transfer from the pin to the bias node is a high-pass whose corner is that pole times one plus the low-frequency loop gain. The stability bench reads the pole from the loop gain (where it has fallen by 3 dB) and compares the corner it predicts with a closed-loop AC run of the same circuit with the probes at zero. At typ the loop gain of 11.7 and its pole at 1.52 MHz predict 19.23 MHz, and the closed loop's corner is 19.04 MHz, 1% apart, as they are at the other two corners. The stability bench takes about 2.7 CPU seconds a corner and the startup bench about 8.5.
+The loop has one pole, from the 75 kohm and the 1 pF on the bias node, so closed, the transfer from the pin to the bias node is a high-pass whose corner is that pole times one plus the low-frequency loop gain. The stability bench reads the pole from the loop gain (where it has fallen by 3 dB) and compares the corner it predicts with a closed-loop AC run of the same circuit with the probes at zero. At typ the loop gain of 11.7 and its pole at 1.52 MHz predict 19.23 MHz, and the closed loop's corner is 19.04 MHz, 1% apart. At slow_cold and fast_hot they agree within 2.2% and 0.2%. The stability bench takes about 2.7 CPU seconds a corner and the startup bench about 8.5.
 
 ### Other runs
 

@@ -36,7 +36,7 @@ Here is the charge budget at typ, with the figures from the schematic runs below
 | T_pulse (sscore_pulse's own buffer) | 1.52 ns |
 | Charge per radian, K_PD * Gm * T_pulse | 46.5 fC/rad |
 | Charge per radian, measured in sscore_pulse | 49.9 fC/rad |
-| Charge per radian with the reference buffer's 1.45 ns pulse, measured in pulse_crossing | 47.7 fC/rad |
+| Charge per radian with the reference buffer's 1.45 ns pulse, measured in pulse_crossing | 47.6 fC/rad |
 
 ### Headroom at slow_cold
 
@@ -112,7 +112,7 @@ The reference buffer's own pulse is placed on the core at the crossings of proce
 | slow_cold | 0.42, 0.85 | 0.61, 0.93 | 0.42, 0.87 | 0.41, 0.93 |
 | fast_hot | 2.17, 1.03 | 1.95, 1.08 | 1.45, 1.07 | 0.85, 1.12 |
 
-q_late_pct must stay under 5% and loop_gain_factor within 0.75 to 1.5, and both hold at all twelve points. The pulse starts as early as 3.43 ns into the hold (fast_hot at -40 C), where the transconductor has recovered to within 2.2%. At typ, 27 C and 1.8 V the same bench reads K_PD = 0.303 V/rad, Gm = 101.8 uA/V, 47.7 fC/rad with the 1.45 ns pulse, a loop-gain factor of 1.00 and q_late_pct 0.90.
+q_late_pct must stay under 5% and loop_gain_factor within 0.75 to 1.5, and both hold at all twelve points. The pulse starts as early as 3.43 ns into the hold (fast_hot at -40 C), where the transconductor has recovered to within 2.2%. At typ, 27 C and 1.8 V the same bench reads K_PD = 0.302 V/rad, Gm = 101.8 uA/V, 47.6 fC/rad with the 1.45 ns pulse, a loop-gain factor of 1.00 and q_late_pct 0.90.
 
 sampler_sweep and sscore_dc were also run at two of the crossings.
 
@@ -170,7 +170,7 @@ pulse_crossing first runs the reference buffer from its 50 ohm sine, loaded by i
 | sscore_pulse | 36 | 32 | 36 |
 | stability | 2.6 | 2.7 | 2.8 |
 | startup | 8.6 | 8.6 | 8.3 |
-| pulse_crossing, each of four points | about 100 | about 100 | about 100 |
+| pulse_crossing, each point | 84 at 27 C and 1.8 V, about 100 at the crossings | about 100 | about 100 |
 
 ### Planted fault
 

@@ -10,4 +10,4 @@ The input resistor and capacitor form a pole near 450 MHz, which passes only abo
 
 ## Fix
 
-The input resistor is 15 kohm (pole near 570 MHz, about 0.83 of the fundamental). sampler_sweep now gives 0.301 V/rad at typ, 0.212 V/rad at slow_cold and 0.388 V/rad at fast_hot, and sscore_pulse measures 49.9 fC/rad with its 1.52 ns pulse (47.7 fC/rad with the buffer's own pulse in pulse_crossing). The third harmonic rose from 2.7% to 3.3% at typ and from 3.8% to 6.1% at fast_hot, still under the 10% row. At fast_hot K_PD fell slightly (0.394 to 0.388 V/rad), because the larger input starts to compress the inverter's output there, which narrows the spread over the corners.
+The input resistor is 15 kohm (pole near 570 MHz, about 0.83 of the fundamental). sampler_sweep now gives 0.301 V/rad at typ, 0.212 V/rad at slow_cold and 0.388 V/rad at fast_hot, and sscore_pulse measures 49.9 fC/rad with its 1.52 ns pulse (47.6 fC/rad with the buffer's own pulse in pulse_crossing). The third harmonic rose from 2.7% to 3.3% at typ and from 3.8% to 6.1% at fast_hot, still under the 10% row. At fast_hot K_PD fell slightly (0.394 to 0.388 V/rad), because the larger input starts to compress the inverter's output there, which narrows the spread over the corners.
