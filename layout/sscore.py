@@ -18,9 +18,9 @@ BUILD = os.path.join(ROOT, "build", "layout")
 # MIM: (device, w, l, m), m units of w x l.
 SIZES = {
     # isolation inverter, drawn twice
-    "xrin": ("res_high_po_0p35", 0.35, 40, 1),
-    "xcin": ("cap_mim_m3_1", 2, 2, 1),
-    "xcf": ("cap_mim_m3_1", 2, 2, 2),
+    "xrin": ("res_high_po_0p35", 0.35, 14.2, 1),
+    "xcin": ("cap_mim_m3_1", 2, 2, 2),
+    "xcf": ("cap_mim_m3_1", 1.8, 1.8, 2),
     "xrf": ("res_high_po_0p35", 0.35, 107, 4),
     "xn": ("nfet_01v8_lvt", 1.7, 0.15, 1, 1, 1),
     "xp": ("pfet_01v8_lvt", 2.8, 0.35, 1, 1, 1),
@@ -28,7 +28,7 @@ SIZES = {
     "xrp": ("res_high_po_0p69", 0.69, 5.2, 1),
     "xnp": ("nfet_01v8_lvt", 8, 0.15, 1, 2, 1),
     "xpp": ("pfet_01v8_lvt", 8, 0.35, 1, 1, 2),
-    "xchp_a": ("cap_mim_m3_1", 4.9, 4.9, 1),
+    "xchp_a": ("cap_mim_m3_1", 4.3, 4.3, 1),
     # transconductor
     "xrb": ("res_high_po_0p35", 0.35, 355, 8),
     "xnb": ("nfet_01v8_lvt", 2, 2, 1, 1, 1),
@@ -417,6 +417,7 @@ def build():
         part["stack"] = [Device(top, kit[name], x, top_b - unit.height() / 2 - k * (unit.height() + 0.6), side > 0)
                          for k, name in enumerate(units)]
         part["units"] = units
+        part["unit_width"] = unit.width()
         canvas.rect("met3", x - unit.width() / 2, part["stack"][-1].box.bottom, x + unit.width() / 2, top_b)
         sides[side] = part
     bottom_b = min([quad_bottom] + [lowest(part["inverter"] + part["stack"]) for part in sides.values()])
@@ -474,6 +475,8 @@ def build():
         riser(canvas, "buf" + suffix, (inverter_p.box.center().x + inverter_n.box.center().x) / 2, ch_ab, ch_bc)
         for device, name in zip(part["stack"], part["units"]):
             net, reach = ("a_" + suffix, EXIT_NEAR) if name == "xcin" else ("buf" + suffix, EXIT_FAR)
+            # exits line up on the stack's widest unit, whatever each unit's own size
+            reach += (part["unit_width"] - device.box.width()) / 2
             x, y = plate_exit(canvas, device, side, reach)
             met3_to(canvas, ch_ab, net, x, y)
         met3_to(canvas, ch_ab, "x_" + suffix, part["stack"][0].box.center().x, part["stack"][0].box.top)

@@ -28,4 +28,9 @@ Three floorplan changes brought the gain back to 0.196 V/rad at typ (0.130 at sl
 - The input pair moved up under the sampler, and the PMOS row is drawn upside down below it, so the hold nodes reach the pair's gates on the sampler's own tracks (holdp from 28.2 to 25.6 fF).
 - The hold tracks have vdd and vss on either side, away from ap, an and each other.
 
-The gain is still about 0.70 of the schematic's. What remains is the MIM fringe, the coupling between the transmission gates' own source and drain strips, and the few tens of microns of track that join the quad's diagonals. It stays open for the core's sizes to absorb. The sscore_kpd_typ and sscore_kpd_slow_cold rows miss on the extracted core.
+The gain was still about 0.70 of the schematic's. What remains is the MIM fringe, the coupling between the transmission gates' own source and drain strips, and the few tens of microns of track that join the quad's diagonals, which the layout can't remove. So the core's sizes now count it:
+
+- The feedback units shrank from 2 x 2 to 1.8 x 1.8 um (18.5 to 15.2 fF), so with the 3 fF of drawn coupling the inverter again sees about its 18.5 fF input.
+- The hold halves shrank from 4.9 x 4.9 to 4.3 x 4.3 um (102 to 79 fF a side), so with the tracks the hold nodes again carry about 104 fF.
+
+With those sizes (and the isolation inverters' restored input network), the extracted core gives kpd_v_per_rad = 0.291, 0.203 and 0.356 V/rad at typ, slow_cold and fast_hot, inside each corner's window, with h3_pct 2.9, 3.0 and 4.2% (`signoff sim signoff/nascent_clock.toml sampler_sweep --corner ...`, core's layout set). The schematic alone now reads higher than the drawn core, and CI simulates only the extraction. Note that the wiring share of the hold and feedback capacitance does not follow the MIM corner, so the detector gain no longer tracks R * C of the kit's materials exactly; the loop-gain rows at the crossings (sscore_loop_gain) are what hold it.
