@@ -3,7 +3,8 @@
 At each reference edge the sampler holds K_PD times the VCO's phase error, and a pulse
 of width T_pulse a little later lets the transconductor put Q = Gm * V_held * T_pulse
 into the filter (R in series with C1, C2 across). Between pulses the filter relaxes and
-the VCO integrates its control voltage, dtheta/dt = 2 pi Kvco (v2 - v2_lock).
+the VCO integrates its control voltage, dtheta/dt = 2 pi Kvco (v2 - v2_lock), seen
+through the tuning path's own first-order lag where it has one.
 """
 
 from dataclasses import dataclass
@@ -27,6 +28,7 @@ class Loop:
     c2_f: float
     kvco_hz_per_v: float
     pulse_delay_s: float = 5e-9
+    tuning_lag_s: float = 0.0
     reference_hz: float = REFERENCE_HZ
     multiplier: int = MULTIPLIER
 
@@ -35,12 +37,24 @@ class Loop:
         return self.kpd_v_per_rad * self.gm_a_per_v * self.pulse_s
 
     def dynamics(self):
-        """State matrix of (v1, v2, theta) between pulses: C1 node, control node, VCO phase."""
+        """State matrix between pulses of (v1, v2, v_tune, theta): C1 node, control node,
+        the tuning path's copy of the control node, and VCO phase. With no lag the copy
+        follows v2 at once."""
         r, c1, c2 = self.resistor_ohm, self.c1_f, self.c2_f
+        gain = 2 * np.pi * self.kvco_hz_per_v
+        if self.tuning_lag_s > 0:
+            lag = 1 / self.tuning_lag_s
+            return np.array([
+                [-1 / (r * c1), 1 / (r * c1), 0, 0],
+                [1 / (r * c2), -1 / (r * c2), 0, 0],
+                [0, lag, -lag, 0],
+                [0, 0, gain, 0],
+            ])
         return np.array([
-            [-1 / (r * c1), 1 / (r * c1), 0],
-            [1 / (r * c2), -1 / (r * c2), 0],
-            [0, 2 * np.pi * self.kvco_hz_per_v, 0],
+            [-1 / (r * c1), 1 / (r * c1), 0, 0],
+            [1 / (r * c2), -1 / (r * c2), 0, 0],
+            [0, 0, 0, 0],
+            [0, gain, 0, 0],
         ])
 
 
@@ -57,18 +71,18 @@ def step_response(loop, step_s, cycles=80, step_cycle=8, points_per_cycle=48, si
     substep = expm(loop.dynamics() * period / points_per_cycle)
     pulse_point = int(np.ceil(loop.pulse_delay_s * points_per_cycle / period))
 
-    state = np.zeros(3)
+    state = np.zeros(4)
     timing = np.zeros(cycles)
     for cycle in range(cycles):
         reference_phase = 2 * np.pi * vco_hz * step_s * (cycle >= step_cycle)
-        error = state[2] - reference_phase
+        error = state[3] - reference_phase
         detected = np.sin(error) if sine_detector else error
         charge = -loop.charge_per_radian * detected
         phases = np.zeros(points_per_cycle)
         for point in range(points_per_cycle):
             if point == pulse_point:
                 state[1] += charge / loop.c2_f
-            phases[point] = state[2]
+            phases[point] = state[3]
             state = substep @ state
         timing[cycle] = np.mean(phases) / (2 * np.pi * vco_hz)
     return timing

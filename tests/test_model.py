@@ -33,3 +33,10 @@ def test_half_the_gain_rings_longer():
 def test_a_pulse_outside_the_cycle_fails():
     with pytest.raises(ValueError):
         model.step_response(dataclasses.replace(model.plan_loop(), pulse_delay_s=40e-9), 50e-12)
+
+
+def test_a_lag_in_the_tuning_path_adds_overshoot():
+    overshoots = [model.step_figures(dataclasses.replace(model.plan_loop(), tuning_lag_s=lag))["overshoot_pct"]
+                  for lag in (0, 2e-9, 5e-9, 10e-9)]
+    assert overshoots == sorted(overshoots)
+    assert overshoots[-1] > overshoots[0] + 3
