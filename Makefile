@@ -44,9 +44,9 @@ pending:
 
 check: test pending signoff
 
-# Each block's shortest bench at the corner crossings, outside CI (about an hour on one core)
+# Each block's shortest bench at every corner crossing, outside CI (about two CPU hours)
 crossings: build
-	$(PYTHON) -m nascent_clock.crossings
+	$(PYTHON) -m nascent_clock.crossings -j 4
 
 clean:
 	rm -rf $(BUILD)

@@ -7,28 +7,25 @@ and capacitor includes, and run it again in ngspice; those figures are printed o
 """
 
 import argparse
+import itertools
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nascent_clock.toml"
 OUT = ROOT / "build" / "crossings"
 
-BENCHES = ["refbuf_timing", "lpf_preset", "sampler_sweep", "sscore_pulse", "vco_sweep", "vco_start",
+BENCHES = ["refbuf_timing", "lpf_preset", "sampler_sweep", "sscore_dc", "vco_sweep", "vco_start",
            "prescaler_div", "stability", "startup"]
 
-# corner, `at` settings
-TEMPERATURE_AND_SUPPLY = [
-    ("slow_cold", "temp=85"),
-    ("slow_cold", "vdd=1.9"),
-    ("fast_hot", "temp=-40"),
-    ("fast_hot", "vdd=1.7"),
-    ("typ", "temp=-40"),
-    ("typ", "temp=85"),
-]
+# every corner at both ends of the temperature and supply ranges
+TEMPERATURE_AND_SUPPLY = [(corner, f"temp={temp},vdd={vdd}")
+                          for corner, temp, vdd in itertools.product(("typ", "slow_cold", "fast_hot"),
+                                                                     (-40, 85), (1.7, 1.9))]
 
 # corner, `at` settings or None, passives swapped in
 PASSIVES = [
@@ -43,16 +40,19 @@ PASSIVES = [
 NAMES = {"low": ("low", "low", "res_low__cap_low"), "high": ("high", "high", "res_high__cap_high")}
 
 
+def label(corner, at):
+    return corner + ("_" + at.replace("=", "_").replace(",", "_") if at else "")
+
+
 def signoff_sim(bench, corner, at):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner] + (["--at", at] if at else [])
+    """One bench at one corner and point, in a folder of its own; its exit code, output and run folder."""
+    out = OUT / "sim" / f"{bench}_{label(corner, at)}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for setting in (at.split(",") if at else []):
+        command += ["--at", setting]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return done.returncode, done.stdout + done.stderr
-
-
-def run_folder(bench, corner, at):
-    suffix = corner + ("_" + "_".join(f"{key}_{float(value)}" for key, value in
-                                      (item.split("=") for item in at.split(","))) if at else "")
-    return ROOT / "build" / "signoff" / f"nascent_clock.sim.{bench}" / "spec" / bench / suffix
+    runs = sorted((out / "spec" / bench).glob("*/run.sp"))
+    return done.returncode, done.stdout + done.stderr, (runs[0].parent if len(runs) == 1 else None)
 
 
 def swap_passives(deck, passives):
@@ -66,42 +66,48 @@ def swap_passives(deck, passives):
     return f"{heading[0]} (passives swapped to {passives})\n{heading[1]}"
 
 
-def swapped_run(bench, corner, at, passives):
-    code, output = signoff_sim(bench, corner, at)
-    source = run_folder(bench, corner, at)
-    if not (source / "run.sp").exists():
-        return 1, output + f"\nno deck was written in {source}"
-    target = OUT / bench / f"{corner}{'_' + at.replace('=', '_') if at else ''}_passives_{passives}"
+def at_point(bench, corner, at):
+    code, output, _ = signoff_sim(bench, corner, at)
+    lines = [line for line in output.splitlines() if line.startswith(("row ", bench)) or "rror" in line]
+    return code, f"## {bench} at {corner} {at} (exit {code})\n" + "\n".join(lines) + "\n"
+
+
+def swapped_point(bench, corner, at, passives):
+    code, output, source = signoff_sim(bench, corner, at)
+    title = f"## {bench} at {corner} {at or ''} with {passives} passives"
+    if source is None:
+        return 1, f"{title} (no deck was written)\n{output[-2000:]}\n"
+    target = OUT / "swapped" / f"{bench}_{label(corner, at)}_{passives}"
     shutil.rmtree(target, ignore_errors=True)
     shutil.copytree(source, target, symlinks=True)
+    spiceinit = source.parents[2] / "spice" / ".spiceinit"
+    if spiceinit.exists():
+        shutil.copy(spiceinit, target / ".spiceinit")
     (target / "run.sp").write_text(swap_passives((target / "run.sp").read_text(), passives))
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=target, capture_output=True, text=True)
     (target / "swapped.log").write_text(done.stdout + done.stderr)
     figures = re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)
     failed = done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr)
-    return (1 if failed else 0), ", ".join(f"{name}={value}" for name, value in figures)
+    code = 1 if failed else 0
+    return code, f"{title} (exit {code})\n" + ", ".join(f"{name}={value}" for name, value in figures) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nascent_clock.crossings")
     parser.add_argument("benches", nargs="*", default=BENCHES)
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="simulations at once")
     options = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    failures = 0
-    with open(OUT / "summary.txt", "w") as summary:
-        for bench in options.benches:
-            for corner, at in TEMPERATURE_AND_SUPPLY:
-                code, output = signoff_sim(bench, corner, at)
-                lines = [line for line in output.splitlines() if line.startswith(("row ", bench)) or "rror" in line]
-                summary.write(f"## {bench} at {corner} {at} (exit {code})\n" + "\n".join(lines) + "\n\n")
-                failures += code != 0
-            for corner, at, passives in PASSIVES:
-                code, figures = swapped_run(bench, corner, at, passives)
-                summary.write(f"## {bench} at {corner} {at or ''} with {passives} passives (exit {code})\n{figures}\n\n")
-                failures += code != 0
-            summary.flush()
-    print((OUT / "summary.txt").read_text())
-    return 1 if failures else 0
+    work = []
+    for bench in options.benches:
+        work += [(at_point, (bench, corner, at)) for corner, at in TEMPERATURE_AND_SUPPLY]
+        work += [(swapped_point, (bench, corner, at, passives)) for corner, at, passives in PASSIVES]
+    with ThreadPoolExecutor(options.jobs) as pool:
+        results = list(pool.map(lambda item: item[0](*item[1]), work))
+    text = "\n".join(report for _, report in results)
+    (OUT / "summary.txt").write_text(text)
+    print(text)
+    return 1 if any(code for code, _ in results) else 0
 
 
 if __name__ == "__main__":

@@ -28,6 +28,7 @@ def test_swap_of_a_deck_without_its_sections_fails():
         crossings.swap_passives(DECK.replace("parameters_cap_nom.spice", "other.spice"), "low")
 
 
-def test_run_folder_follows_the_at_settings():
-    folder = crossings.run_folder("vco_sweep", "slow_cold", "temp=85")
-    assert folder.name == "slow_cold_temp_85.0"
+def test_labels_of_the_crossing_points():
+    assert crossings.label("slow_cold", "temp=85,vdd=1.9") == "slow_cold_temp_85_vdd_1.9"
+    assert crossings.label("typ", None) == "typ"
+    assert len(crossings.TEMPERATURE_AND_SUPPLY) == 12
