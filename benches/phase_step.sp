@@ -1,18 +1,18 @@
-nascent-clock 50 ps reference phase step with the band code forced
+nascent-clock 50 ps reference phase step after a lock from reset
 .include ../spice/pll.spice
 .include ../spice/nascent_clock.spice
 
-* The loop closes near cycle 13 and must have stopped drifting before the step.
-.param band_code=27 force=1 open_hold=0 trelease=0 treset=300n step_cycle=72 step_s=50p
-.param run_cycles=116
+* The search ends near cycle 140 and the loop must have stopped drifting before the step.
+.param band_code=0 force=0 open_hold=0 trelease=0 treset=300n step_cycle=190 step_s=50p
+.param run_cycles=234
 .include whole_circuit.inc
 
-.save v(clk_out) v(xdut.xpll.vctrl) i(vsupply)
+.save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 .tran 20p {run_cycles/32e6}
 
 .control
 set filetype=binary
 run
-write phase_step.raw v(clk_out) v(xdut.xpll.vctrl) i(vsupply)
+write phase_step.raw v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 .endc
 .end

@@ -1,7 +1,7 @@
-"""Phase-step bench: band code from short open-loop runs, then a 50 ps reference step.
+"""Phase-step bench: lock from reset, band search included, then a 50 ps reference step.
 
-The sign-off tool runs this as a command bench at each corner. The decks are the plain
-ones in benches/ (band_probe.sp and phase_step.sp) under the corner's models and cells.
+The sign-off tool runs this as a command bench at each corner. The deck is the plain one
+in benches/phase_step.sp under the corner's models and cells.
 """
 
 import os
@@ -64,26 +64,8 @@ def ngspice(folder, name, text):
     return done.stdout
 
 
-def probe(folder, header, netlist, code):
-    output = ngspice(folder, f"probe_{code:02d}", deck("band_probe.sp", header, netlist, {"band_code": code}))
-    match = re.search(r"(?m)^probe_mhz = (\S+)", output)
-    if not match:
-        raise SimulationError(f"the probe of code {code} printed no frequency")
-    return float(match[1]) * 1e6
-
-
-def band_code(folder, header, netlist):
-    """Binary search from the top bit, keeping a bit while the VCO still runs at 384 MHz or more."""
-    code = 0
-    for bit in reversed(range(6)):
-        trial = code | (1 << bit)
-        if probe(folder, header, netlist, trial) >= loop.VCO_HZ:
-            code = trial
-    return code
-
-
-def step_figures(path, vdd, step_cycle, step_s):
-    run = loop.Run(path, vdd)
+def step_figures(run, step_cycle, step_s):
+    """Figures of the step in a whole-circuit run whose reference moves by step_s at step_cycle."""
     boundaries = run.cycles(0.0)
     offsets = measure.cycle_offsets(run.edges, boundaries, loop.NOMINAL_PERIOD)
     before = measure.window_period(run.edges, boundaries[step_cycle - 8], boundaries[step_cycle])
@@ -112,10 +94,10 @@ def main():
         link = folder / "bandsearch.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(COMPILED)
-        code = band_code(folder, header, netlist)
-        print(f"band_code = {code}")
-        ngspice(folder, "phase_step", deck("phase_step.sp", header, netlist, {"band_code": code}))
-        figures = step_figures(folder / "phase_step.raw", vdd, int(settings["step_cycle"]), settings["step_s"])
+        ngspice(folder, "phase_step", deck("phase_step.sp", header, netlist, {}))
+        run = loop.Run(folder / "phase_step.raw", vdd)
+        figures = {"band_code": run.band_code()}
+        figures.update(step_figures(run, int(settings["step_cycle"]), settings["step_s"]))
     except (SimulationError, measure.MeasurementError, rawfile.RawFileError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

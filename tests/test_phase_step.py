@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nascent_clock import measure, phase_step
+from nascent_clock import loop, measure, phase_step
 
 REFERENCE_PERIOD = 1 / 32e6
 PERIOD = REFERENCE_PERIOD / 12
@@ -28,7 +28,7 @@ def expected_response(step_cycle=20, cycles=70, zeta=0.4):
 
 def test_known_step_reads_as_its_formula(step_raw):
     settle, overshoot = expected_response()
-    figures = phase_step.step_figures(step_raw, 1.8, 20, 50e-12)
+    figures = phase_step.step_figures(loop.Run(step_raw, 1.8), 20, 50e-12)
     assert figures["settle_cycles"] == settle
     assert figures["overshoot_pct"] == pytest.approx(overshoot, abs=0.2)
     assert figures["step_ps"] == pytest.approx(50, abs=0.05)
@@ -38,11 +38,11 @@ def test_known_step_reads_as_its_formula(step_raw):
 def test_known_step_read_at_the_wrong_cycle_fails(step_raw):
     # Eight cycles after the true step, the cycles taken as "before" are still ringing.
     with pytest.raises(measure.MeasurementError):
-        phase_step.step_figures(step_raw, 1.8, 28, 50e-12)
+        phase_step.step_figures(loop.Run(step_raw, 1.8), 28, 50e-12)
 
 
 def test_known_step_read_against_a_step_twice_as_large(step_raw):
-    figures = phase_step.step_figures(step_raw, 1.8, 20, 100e-12)
+    figures = phase_step.step_figures(loop.Run(step_raw, 1.8), 20, 100e-12)
     assert figures["step_settled"] == 0
     assert figures["step_ps"] == pytest.approx(50, abs=0.05)
 
@@ -54,9 +54,9 @@ def test_parameters_read_suffixes():
 
 
 def test_deck_sets_its_parameters_and_resolves_includes():
-    text = phase_step.deck("phase_step.sp", "HEADER", "NETLIST", {"band_code": 31})
+    text = phase_step.deck("phase_step.sp", "HEADER", "NETLIST", {"step_cycle": 150})
     assert text.splitlines()[1] == ".include HEADER"
-    assert "band_code=31 " in text
+    assert "step_cycle=150 " in text
     assert "./bandsearch.vvp" in text and "$ROOT" not in text
     assert f".include {phase_step.BENCHES / 'whole_circuit.inc'}" in text
 
