@@ -25,10 +25,10 @@ SIZES = {
     "xn": ("nfet_01v8_lvt", 1.7, 0.15, 1, 1, 1),
     "xp": ("pfet_01v8_lvt", 2.8, 0.35, 1, 1, 1),
     # sampler, per side
-    "xrp": ("res_high_po_0p69", 0.69, 5.2, 1),
+    "xrp": ("res_high_po_0p69", 0.69, 4.2, 1),
     "xnp": ("nfet_01v8_lvt", 8, 0.15, 1, 2, 1),
     "xpp": ("pfet_01v8_lvt", 8, 0.35, 1, 1, 2),
-    "xchp_a": ("cap_mim_m3_1", 4.3, 4.3, 1),
+    "xchp_a": ("cap_mim_m3_1", 3.0, 3.0, 1),
     # transconductor
     "xrb": ("res_high_po_0p35", 0.35, 355, 8),
     "xnb": ("nfet_01v8_lvt", 2, 2, 1, 1, 1),
@@ -54,6 +54,7 @@ EXTRA = {"xrd": {"viagr": 0}}
 SAME = {"xt2": "xt1", "xm2": "xm1", "xp2": "xp1", "xpd": "xpi", "xnd": "xni",
         "xdn": "xsn", "xdp": "xsp", "xb2": "xb1", "xb4": "xb3",
         "xnn": "xnp", "xpn": "xpp", "xrn": "xrp",
+        "xdnp": "xnp", "xdpp": "xpp", "xdnn": "xnp", "xdpn": "xpp",
         "xchp_b": "xchp_a", "xchn_a": "xchp_a", "xchn_b": "xchp_a"}
 
 # Layers (GDS layer, datatype)
@@ -195,6 +196,8 @@ class Canvas:
 
     def around(self, layer, x, y, half_x, half_y=None):
         half_y = half_x if half_y is None else half_y
+        # a centre off the grid would round one edge out and stretch a via past its size
+        x, y = snap(x), snap(y)
         self.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
 
     def via1(self, x, y):
@@ -386,37 +389,47 @@ def build():
     ch_ab = Channel(canvas, bottom_a - 0.3,
                     ["vss", "nb", ("a_p", "a_n"), ("x_p", "x_n"), "vdd", ("bufp", "bufn"), "ck", "ckb"])
 
-    # hold-cap quad on the axis, each cap's halves on a diagonal
+    # hold-cap quad on the axis, each cap's halves on a diagonal. It stands on the foot of
+    # row b with the switches, because their series and hold stubs run side by side down to
+    # the channel and couple the two nodes in proportion to their length.
     top_b = ch_ab.bottom - 0.3
     hold = kit["xchp_a"].box
-    upper_y = top_b - hold.height() / 2
-    lower_y = upper_y - hold.height() - 0.6
+    stack_units = ["xcin"] * SIZES["xcin"][3] + ["xcf"] * SIZES["xcf"][3]
+    unit = kit["xcin"].box
+    stack_bottom = (top_b - unit.height() / 2 - (len(stack_units) - 1) * (unit.height() + 0.6)
+                    - kit[stack_units[-1]].box.height() / 2)
+    quad_bottom = min(stack_bottom, top_b - kit["xp"].box.height(), top_b - kit["xn"].box.height(),
+                      top_b - 2 * hold.height() - 0.6)
+    lower_y = quad_bottom + hold.height() / 2
+    upper_y = lower_y + hold.height() + 0.6
+    quad_top = upper_y + hold.height() / 2
     quad = {
         "holdp_a": Device(top, kit["xchp_a"], -hold.width() / 2, upper_y),
         "holdn_a": Device(top, kit["xchp_a"], hold.width() / 2, upper_y, True),
         "holdn_b": Device(top, kit["xchp_a"], -hold.width() / 2, lower_y),
         "holdp_b": Device(top, kit["xchp_a"], hold.width() / 2, lower_y, True),
     }
-    quad_bottom = lower_y - hold.height() / 2
-    canvas.rect("met3", -hold.width(), quad_bottom, hold.width(), top_b)
+    canvas.rect("met3", -hold.width(), quad_bottom, hold.width(), quad_top)
     # the bottom plates' met4 straps of neighbouring caps would sit 40 nm apart, so one strap joins them
-    canvas.rect("met4", -0.5, quad_bottom + 0.06, 0.5, top_b - 0.06)
+    canvas.rect("met4", -0.5, quad_bottom + 0.06, 0.5, quad_top - 0.06)
 
     # sampler switches and series resistor sit low, next to the quad, so the hold and
-    # series nodes reach their tracks in a short run; the isolation inverter sits beyond
+    # series nodes reach their tracks in a short run; the isolation inverter sits beyond.
+    # The dummy gate goes nearest the quad, where the other hold node's track already ends.
     sides = {}
     for side in (-1, 1):
         part = {}
-        switches, cursor = row(["xpp", "xnp", "xrp"], side, hold.width() + EXIT_FAR + 0.8, top_b,
-                               [0.5, 1.5, 0.5], bottom_y=quad_bottom)
-        part["pmos"], part["nmos"], part["series"] = switches[0], switches[1:-1], switches[-1]
+        switches, cursor = row(["xdpp", "xdnp", "xpp", "xnp", "xrp"], side, hold.width() + EXIT_FAR + 0.8, top_b,
+                               [0.5, 1.5, 1.5, 1.5, 0.5], bottom_y=quad_bottom)
+        units = SIZES["xnp"][4]
+        part["dummy_pmos"], part["dummy_nmos"] = switches[0], switches[1:1 + units]
+        part["pmos"], part["nmos"] = switches[1 + units], switches[2 + units:-1]
+        part["series"] = switches[-1]
         part["inverter"], cursor = row(["xp", "xn"], side, cursor, top_b, [1.5, 1.5])
-        units = ["xcin"] * SIZES["xcin"][3] + ["xcf"] * SIZES["xcf"][3]
-        unit = kit["xcin"].box
         x = side * (cursor + 1.5 + unit.width() / 2)
         part["stack"] = [Device(top, kit[name], x, top_b - unit.height() / 2 - k * (unit.height() + 0.6), side > 0)
-                         for k, name in enumerate(units)]
-        part["units"] = units
+                         for k, name in enumerate(stack_units)]
+        part["units"] = stack_units
         part["unit_width"] = unit.width()
         canvas.rect("met3", x - unit.width() / 2, part["stack"][-1].box.bottom, x + unit.width() / 2, top_b)
         sides[side] = part
@@ -458,11 +471,14 @@ def build():
         x, y = plate_exit(canvas, quad[name], side, reach)
         met3_to(canvas, ch_bc, name[:5], x, y)
     met3_to(canvas, ch_bc, "vss", 0, quad_bottom)
-    for side, suffix in ((-1, "p"), (1, "n")):
+    for side, suffix, other in ((-1, "p", "n"), (1, "n", "p")):
         part = sides[side]
         wire_mos(part["pmos"], side, ch_ab, ch_bc, "ckb", ["a" + suffix, "hold" + suffix], "vdd")
         for unit in part["nmos"]:
             wire_mos(unit, side, ch_ab, ch_bc, "ck", ["a" + suffix, "hold" + suffix], "vss")
+        wire_mos(part["dummy_pmos"], side, ch_ab, ch_bc, "vdd", ["a" + suffix, "hold" + other], "vdd")
+        for unit in part["dummy_nmos"]:
+            wire_mos(unit, side, ch_ab, ch_bc, "vss", ["a" + suffix, "hold" + other], "vss")
         series = part["series"]
         ch_ab.drop("buf" + suffix, series.top_ends[0])
         ch_bc.drop("a" + suffix, series.bottom_ends[0])
