@@ -34,10 +34,12 @@ xsp out pulseb vctrl vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 
 xdn out pulseb dummy vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdp out pulsed dummy vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* follower holding dummy at vctrl. Its 19 uA tail gives about 200 uS, so the output
-* node moves only Iout / 200 uS while parked; that step still adds about 7% charge.
-xb1 bm vctrl bs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xb2 dummy dummy bs vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* follower holding dummy at vctrl. The parked output sits Iout / gm away from vctrl and
+* hands C_out * Iout / gm to vctrl when the pulse opens, in proportion to the signal. The
+* drawing adds about 20 fF to that node, so the inputs are wide, near weak inversion on
+* the 19 uA tail, which holds the added charge near 7%.
+xb1 bm vctrl bs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xb2 dummy dummy bs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xb3 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb4 dummy bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbt bs nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
