@@ -1,6 +1,6 @@
 # Sampling core (sscore)
 
-The sampling core is the phase detector and charge pump of the loop. Two isolation inverters buffer the ring nodes vco_p and vco_n, a differential track-and-hold samples their outputs at each rising reference edge, and a degenerated transconductor turns the held differential voltage into current, which a short pulse lets into vctrl. At lock the sample sits on a zero crossing of the held waveform, so the held voltage is the phase error times the detector gain K_PD. The block has 28 MOSFET instances (49 devices counting m copies): 4 in the isolation inverters, 4 in the sampler and 20 in the transconductor.
+The sampling core is the phase detector and charge pump of the loop. Two isolation inverters buffer the ring nodes vco_p and vco_n, a differential track-and-hold samples their outputs at each rising reference edge, and a degenerated transconductor turns the held differential voltage into current, which a short pulse lets into vctrl. At lock the sample sits on a zero crossing of the held waveform, so the held voltage is the phase error times the detector gain K_PD. The block has 32 MOSFET instances (53 devices counting m copies): 4 in the isolation inverters, 8 in the sampler and 20 in the transconductor.
 
 The architecture plan asked for about 1.4 V of held swing with Gm = 25 uA/V. At slow_cold that swing takes the transconductor's gates to 0.08 V and 1.48 V, and no degenerated pair stays linear there, so we held the swing near 0.3 V peak differential and raised Gm to about 100 uA/V. The product K_PD * Gm * T_pulse, the charge per radian, is the plan's 47 fC/rad at typ with the reference buffer's own pulse.
 
@@ -8,7 +8,7 @@ The architecture plan asked for about 1.4 V of held swing with Gm = 25 uA/V. At 
 
 ### Isolation inverters (isoinv)
 
-Each inverter is an lvt pair (1.7 um / 0.15 um NMOS, 2.8 um / 0.35 um PMOS) with capacitive feedback. The ring node drives the inverter's input through 15 kohm and 18.5 fF of MIM (two 2 x 2 um units), and two more units plus a 100 kohm res_high_po feed back from the output. The resistor sets the bias at the trip point (0.83 V at typ), and the equal capacitors set the gain near 1 whatever the MIM corner. The ring's nodes swing only from 0 V to the ring's own rail (0.89 V at typ, 0.95 V at slow_cold and 0.84 V at fast_hot), so a gain of 1 gives the inverter output the same swing as the first cut's gain of 1/2 did from a full-swing drive. The loop gain at 384 MHz is 3.8 with the sampler in hold and about 1.2 while it tracks, so the closed-loop gain (0.62 at typ in hold) still follows the inverter's gm in part. The 15 kohm and 18.5 fF put a pole near 570 MHz, which cuts the ring's third harmonic before the sampler cuts it again. The two inverters draw 94 uA each at typ (0.34 mW together).
+Each inverter is an lvt pair (1.7 um / 0.15 um NMOS, 2.8 um / 0.35 um PMOS) with capacitive feedback. The ring node drives the inverter's input through 15 kohm and 18.5 fF of MIM (two 2 x 2 um units), and two 1.8 x 1.8 um units (15.2 fF) plus a 100 kohm res_high_po feed back from the output. The drawing adds about 2.6 fF from the gate to the output, so the inverter sees about the input's 18.5 fF in feedback. The resistor sets the bias at the trip point (0.83 V at typ), and the near-equal capacitors set the gain near 1 whatever the MIM corner. The ring's nodes swing only from 0 V to the ring's own rail (0.89 V at typ, 0.95 V at slow_cold and 0.84 V at fast_hot), so a gain of 1 gives the inverter output the same swing as the first cut's gain of 1/2 did from a full-swing drive. The loop gain at 384 MHz is 3.0 with the sampler in hold, so the closed-loop gain (0.72 at typ in hold) still follows the inverter's gm in part. The 15 kohm and 18.5 fF put a pole near 570 MHz, which cuts the ring's third harmonic before the sampler cuts it again. The two inverters draw 94 uA each at typ (0.34 mW together).
 
 The input branch also isolates the ring: a ring node sees 18.5 fF through 15 kohm, and the sampler's kickback barely reaches it. Note that the extra unit loads the ring node, and a development run with the real VCO showed the ring 1.5% slower for it (see the note on the real ring's swing).
 
@@ -16,51 +16,53 @@ The self-bias loop runs from out through the 100 kohm and the feedback capacitor
 
 ### Sampler
 
-Each side is a 3.0 kohm res_high_po in series with a transmission gate (8 um lvt NMOS and PMOS) into a 102 fF hold cap (7 x 7 um MIM, the pair drawn common-centroid). The track time constant is about 0.5 ns, so at 384 MHz the sampler passes 0.64 of its input with a 50 degree lag, and the third harmonic relative to the fundamental drops to 0.42 of its input value. The gates are wide because the hold caps sit near 0.8 V, where at slow_cold only the lvt NMOS conducts, and a 3 um gate let the time constant grow to 0.8 ns there (see the note on the sampler gate width). With the input pole, the held amplitude goes roughly as 1 / (R * C) of the kit's resistor and MIM, as the pulse width does.
+Each side is a 2.5 kohm res_high_po in series with a transmission gate (8 um lvt NMOS and PMOS) into a hold cap drawn as two 3 x 3 um MIM halves (about 40 fF, the pair drawn common-centroid). The drawn tracks, both gates on the node and the transconductor's input bring each hold node to about 100 fF in hold. The resistor and the hold node set the track bandwidth, which filters the inverter's output towards a sine and sets K_PD. The gates are wide because the hold caps sit near 0.8 V, where at slow_cold only the lvt NMOS conducts, and a 3 um gate let the on-resistance grow to 2.5 kohm there (see the note on the sampler gate width). About half of each hold node is now wiring, which does not follow the MIM corner, so the held amplitude tracks the pulse width's R * C only in part. The loop-gain rows at the crossings hold it.
 
-ck high is track (NMOS gates on ck, PMOS gates on ckb). The hold common mode is 0.80 V at typ and 0.78 V at slow_cold, a little under the inverters' trip point because of the gates' charge injection.
+While the gate is off, the series node (ap, an) keeps following its inverter through the resistor, and the drawn gate couples it to its own hold node by about 3.3 fF. The two series nodes move in opposite directions, so on the first drawn core this put a differential ripple of +-15 mV at the ring frequency on the held voltage, and the charge per radian depended on when the pulse came. Each side therefore also has a dummy gate of the same size and drawing, always off (NMOS gate on vss, PMOS gate on vdd), from its series node to the other hold node (xdnp and xdpp from ap to outn, xdnn and xdpn from an to outp). Each hold node then sees the same coupling from both series nodes, and the differential part cancels to about 1% (see the note on hold feedthrough).
+
+ck high is track (NMOS gates on ck, PMOS gates on ckb). The hold common mode is 0.80 V at typ and 0.77 V at slow_cold, a little under the inverters' trip point because of the gates' charge injection.
 
 ### Transconductor (tiacp)
 
-The lvt input pair (12 um / 0.5 um, drawn interdigitated) has split tails of 28 uA a side at typ, and a 14.7 kohm res_high_po between the two sources. The resistor carries no DC current, which is what leaves the low-side tail sink its headroom at slow_cold. Gm is 102 uA/V at typ, of which the resistor sets about three quarters, so Gm times the filter resistor stays within about 6% over the corners. The tails mirror a (vdd - Vgs) / 330 kohm bias of 3.3 uA, so the tail is 46 uA at slow_cold and 70 uA at fast_hot. The tail is about twice the 30 uA of output current at the held peak, which keeps the output within 5% of the small-signal fit past the held peak. A 12 um / 2 um lvt PMOS mirror makes the output single-ended. Its long channel keeps the output conductance low across the vctrl window.
+The lvt input pair (12 um / 0.5 um, drawn interdigitated) has split tails of 28 uA a side at typ, and a 14.7 kohm res_high_po between the two sources. The resistor carries no DC current, which is what leaves the low-side tail sink its headroom at slow_cold. Gm is 103 uA/V at typ, of which the resistor sets about three quarters, so Gm times the filter resistor stays within about 6% over the corners. The tails mirror a (vdd - Vgs) / 330 kohm bias of 3.3 uA, so the tail is 46 uA at slow_cold and 70 uA at fast_hot. The tail is about twice the 30 uA of output current at the held peak, which keeps the output within 5% of the small-signal fit past the held peak. A 12 um / 2 um lvt PMOS mirror makes the output single-ended. Its long channel keeps the output conductance low across the vctrl window.
 
-Two minimum inverters regenerate pulse and its complement. The output switch (1 um lvt NMOS, 2 um lvt PMOS) connects the output to vctrl while pulse is high, and its twin connects the output to a dummy node otherwise. A five-transistor follower with a 19 uA tail holds the dummy node at vctrl, and a 102 fF MIM on that node absorbs the 384 MHz output current while the caps track. Because the output node stays within Iout / 200 uS of vctrl for output currents inside the follower's 19 uA, the pulse delivers Gm * V_held * T_pulse plus about 7% (q_error_pct), and the charge at zero phase error is under 2.2 fC.
+Two minimum inverters regenerate pulse and its complement. The output switch (1 um lvt NMOS, 2 um lvt PMOS) connects the output to vctrl while pulse is high, and its twin connects the output to a dummy node otherwise. A five-transistor follower with a 19 uA tail holds the dummy node at vctrl, and a 102 fF MIM on that node absorbs the 384 MHz output current while the caps track. The parked output sits Iout / gm away from vctrl, and when the pulse opens the output node hands that charge to vctrl. The drawing adds about 20 fF to the output node, so the follower's inputs are 24 um / 0.5 um, near weak inversion on the same tail. The pulse then delivers Gm * V_held * T_pulse plus 5 to 7% (q_error_pct), and the pedestal at zero phase error is under 3.5 fC (see the note on the follower and the drawn output node).
 
-Here is the charge budget at typ, with the figures from the schematic runs below.
+Here is the charge budget at typ, with the figures from the extracted core's runs below.
 
 | Quantity | Value |
 |---|---|
-| Held peak, differential | 0.33 V |
-| K_PD at the zero crossing | 0.30 V/rad |
-| Gm | 102 uA/V |
-| T_pulse (sscore_pulse's own buffer) | 1.52 ns |
-| Charge per radian, K_PD * Gm * T_pulse | 46.5 fC/rad |
-| Charge per radian, measured in sscore_pulse | 49.9 fC/rad |
-| Charge per radian with the reference buffer's 1.45 ns pulse, measured in pulse_crossing | 47.6 fC/rad |
+| Held peak, differential | 0.34 V |
+| K_PD at the zero crossing | 0.31 V/rad |
+| Gm | 103 uA/V |
+| T_pulse (sscore_pulse's own buffer) | 1.51 ns |
+| Charge per radian, K_PD * Gm * T_pulse | 48.3 fC/rad |
+| Charge per radian, measured in sscore_pulse | 51.6 fC/rad |
+| Charge per radian with the reference buffer's 1.45 ns pulse, measured in pulse_crossing | 49.5 fC/rad |
 
 ### Headroom at slow_cold
 
-At 1.7 V and -40 C the held peak is 0.24 V, so the gates stay within 0.78 +- 0.12 V. The lvt pair needs about 0.65 V of gate-source voltage there, and the sources sit near 0.13 V with no input, so the low side's source comes within a few tens of mV of ground at the held peak. The tail sinks are in weak inversion, where about four thermal voltages (80 mV at -40 C) keep them saturated, which makes this the tightest point of the block. sscore_dc still finds the current within 5% of the tangent out to 1.35 times the held peak. The note on slow_cold headroom shows the same transconductor with the plan's 1.4 V swing.
+At 1.7 V and -40 C the held peak is 0.25 V, so the gates stay within 0.77 +- 0.12 V. The lvt pair needs about 0.65 V of gate-source voltage there, and the sources sit near 0.13 V with no input, so the low side's source comes within a few tens of mV of ground at the held peak. The tail sinks are in weak inversion, where about four thermal voltages (80 mV at -40 C) keep them saturated, which makes this the tightest point of the block. sscore_dc finds the current within 5% of the tangent out to 1.10 times the held peak. Note that this range depends on the hold common mode: 11 mV less (2.6 um hold halves, where the gates' charge injection lands on less capacitance) cut it to 1.05 times. The note on slow_cold headroom shows the same transconductor with the plan's 1.4 V swing.
 
 ### Over the corners
 
-Gm * R tracks the filter because both are res_high_po, and Kvco / f is held by the VCO, so this block's share of the loop gain is K_PD * T_pulse. Its nominal is the plan's 47 fC/rad at Gm = 100 uA/V, which is 0.47 V ns/rad. The held swing moves more than R * C alone, because the inverter's loop gain follows its gm and the drive follows vdd: K_PD is 0.70x of typ at slow_cold and 1.29x at fast_hot. The reference buffer's pulse is 1.45 ns at typ, 1.79 ns at slow_cold and 1.27 ns at fast_hot, so K_PD * T_pulse is 0.93, 0.81 and 1.05 of nominal.
+Gm * R tracks the filter because both are res_high_po, and Kvco / f is held by the VCO, so this block's share of the loop gain is K_PD * T_pulse. Its nominal is the plan's 47 fC/rad at Gm = 100 uA/V, which is 0.47 V ns/rad. The held swing moves more than R * C alone, because the inverter's loop gain follows its gm, the drive follows vdd and half of each hold node is wiring: K_PD is 0.70x of typ at slow_cold and 1.20x at fast_hot. The reference buffer's pulse is 1.45 ns at typ, 1.79 ns at slow_cold and 1.27 ns at fast_hot, so K_PD * T_pulse is 0.96, 0.83 and 1.01 of nominal.
 
-Each corner's kpd row allows 0.75 to 1.5 of 0.47 V ns/rad divided by that corner's pulse width, which gives these windows.
+Each corner's kpd row allows 0.75 to 1.5 of 0.47 V ns/rad divided by that corner's pulse width, which gives these windows (K_PD from sampler_sweep on the extracted core).
 
 | Corner | Pulse width (ns) | K_PD window (V/rad) | K_PD (V/rad) | Loop-gain factor |
 |---|---|---|---|---|
-| typ | 1.45 | 0.243 to 0.486 | 0.301 | 0.93 |
-| slow_cold | 1.79 | 0.197 to 0.393 | 0.212 | 0.81 |
-| fast_hot | 1.27 | 0.278 to 0.557 | 0.388 | 1.05 |
+| typ | 1.45 | 0.243 to 0.486 | 0.312 | 0.96 |
+| slow_cold | 1.79 | 0.197 to 0.393 | 0.219 | 0.83 |
+| fast_hot | 1.27 | 0.278 to 0.557 | 0.373 | 1.01 |
 
 The windows need revisiting if the reference buffer's width moves. At the crossings of process with temperature and supply the same factor is read directly, as the charge per radian over Gm with the reference buffer's own pulse (pulse_crossing, loop_gain_factor), and a row holds it within 0.75 to 1.5.
 
 ### Known limits
 
-- The VCO's rail is not settled yet, so sampler_sweep also reads K_PD with 0.8 and 1.0 V of ring swing. K_PD goes nearly in proportion to the swing. With 0.8 V at slow_cold it would read 0.188 V/rad, under that corner's window, but the ring's rail is highest at slow_cold.
-- Above about 19 uA of output current the follower can no longer hold the dummy node. This happens only for phase errors beyond about 0.65 rad. The output node then runs towards a rail, the pulse adds that node's charge in the direction of the error, and the input device's gate charge pulls its hold cap until the pulse restores it. The end-of-hold waveform keeps an even-order asymmetry of 6.5% at typ and 8% at fast_hot (held_asym_pct).
-- At ff, -40 C and 1.9 V the held peak grows to 0.44 V and the transconductor's 5% range ends at 0.95 times it (sscore_dc, linear_ratio). One more tail unit a side (m = 10 against 9) brought it to exactly 1.0 with Gm 5% higher, which is no margin, so it is left open on the pending list with the other crossings.
+- The VCO's rail is not settled yet, so sampler_sweep also reads K_PD with 0.8 and 1.0 V of ring swing. K_PD goes nearly in proportion to the swing. With 0.8 V at slow_cold it would read 0.196 V/rad, just under that corner's window, but the ring's rail is highest at slow_cold.
+- Above about 19 uA of output current the follower can no longer hold the dummy node. This happens only for phase errors beyond about 0.6 rad. The output node then runs towards a rail, the pulse adds that node's charge in the direction of the error, and the input device's gate charge pulls its hold cap until the pulse restores it. The end-of-hold waveform keeps an even-order asymmetry of 5.3% at typ and 7.4% at fast_hot (held_asym_pct).
+- At ff, -40 C and 1.9 V the held peak of the earlier schematic grew to 0.44 V, and the transconductor's 5% range ended at 0.95 times it (sscore_dc, linear_ratio). One more tail unit a side (m = 10 against 9) brought it to exactly 1.0 with Gm 5% higher, which is no margin, so it is left open on the pending list with the other crossings. sscore_dc has not been run at that crossing on the extracted core.
 - The block draws 0.48 mW at typ, against 0.45 mW for these two lines of the plan's power budget. The isolation inverters are within their 0.35 mW (0.34 mW), and the transconductor takes 0.14 mW (57 uA of tail for linearity, 19 uA for the follower, 3.3 uA of bias) against about 0.10 mW.
 
 ## Ports
@@ -72,49 +74,49 @@ The windows need revisiting if the reference buffer's width moves. At the crossi
 | ck | in | high while tracking; two 8 um / 0.15 um NMOS gates, about 25 fF |
 | ckb | in | complement of ck; two 8 um / 0.35 um PMOS gates, about 50 fF |
 | pulse | in | active high, about 1.5 ns, 4 to 6 ns into the hold; one minimum inverter of load |
-| vctrl | out | loop filter node, 0.55 to 1.15 V |
+| vctrl | out | loop filter node, 0.55 to 1.15 V; the follower's gate loads it with about 23 fF |
 
 Charge flows into vctrl when v(holdp) > v(holdn), and the held difference falls as the VCO phase at the sampling instant advances past the zero crossing the benches use. With a positive Kvco that crossing is the one the loop locks on.
 
 ## Results
 
-All figures come from the schematic, from the testbenches below run with `signoff sim` at the named corner. Each ring node is driven by a trapezoid from 0 to 0.9 V with 0.35 ns ramps through 2 kohm, which rises from 0.2 to 0.6 V in about 160 ps like the ring. ck and ckb come from two sky130_fd_sc_hd__inv_2 and pulse from a sky130_fd_sc_hd__buf_2, 5 ns into the hold. Every external net carries its wire capacitance (6 fF for the ring nodes and vctrl, 11 fF for the clocks and pulse).
+All figures come from the extracted core (capacitance only), from the testbenches below run with `signoff sim signoff/nascent_clock.toml BENCH --corner CORNER` with the core's layout set, as CI runs them. The stability and startup benches are the exception: they build the core from the block files, so they simulate the schematic. Each ring node is driven by a trapezoid from 0 to 0.9 V with 0.35 ns ramps through 2 kohm, which rises from 0.2 to 0.6 V in about 160 ps like the ring. ck and ckb come from two sky130_fd_sc_hd__inv_2 and pulse from a sky130_fd_sc_hd__buf_2, 5 ns into the hold. Every external net carries its wire capacitance (6 fF for the ring nodes and vctrl, 11 fF for the clocks and pulse). The schematic alone reads far higher, because the sizes count the drawn wiring (see the layout's description).
 
 | Figure | Testbench | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|---|
-| kpd_v_per_rad (0.9 V swing) | sampler_sweep | per corner, see above | 0.301 | 0.212 | 0.388 |
-| kpd_0v8_v_per_rad (0.8 V swing) | sampler_sweep | | 0.267 | 0.188 | 0.346 |
-| kpd_1v0_v_per_rad (1.0 V swing) | sampler_sweep | | 0.334 | 0.235 | 0.431 |
-| h3_pct | sampler_sweep | at most 10 | 3.28 | 2.80 | 6.11 |
-| held_peak_v | sampler_sweep | | 0.332 | 0.237 | 0.393 |
+| kpd_v_per_rad (0.9 V swing) | sampler_sweep | per corner, see above | 0.312 | 0.219 | 0.373 |
+| kpd_0v8_v_per_rad (0.8 V swing) | sampler_sweep | | 0.278 | 0.196 | 0.335 |
+| kpd_1v0_v_per_rad (1.0 V swing) | sampler_sweep | | 0.341 | 0.242 | 0.415 |
+| h3_pct | sampler_sweep | at most 10 | 2.29 | 2.55 | 4.23 |
+| held_peak_v | sampler_sweep | | 0.341 | 0.246 | 0.394 |
 | linear_rad | sampler_sweep | | 6.28 | 6.28 | 6.28 |
-| held_asym_pct | sampler_sweep | | 6.5 | 1.9 | 8.0 |
-| hold_cm_v | sscore_dc | | 0.796 | 0.779 | 0.802 |
-| gm_ua_per_v | sscore_dc | | 102.4 | 99.3 | 112.6 |
-| gm_spread_pct | sscore_dc | | 2.1 | 3.1 | 1.4 |
-| linear_range_v | sscore_dc | | 0.415 | 0.320 | 0.452 |
-| linear_ratio | sscore_dc | at least 1 | 1.25 | 1.35 | 1.15 |
-| q_m20_fc, q_m10_fc, q_0_fc, q_p10_fc, q_p20_fc | sscore_pulse | | 2.71, 1.48, 0.28, -0.92, -2.11 | 0.97, 0.14, -0.68, -1.49, -2.31 | 4.57, 2.85, 1.15, -0.52, -2.17 |
-| q_per_rad_fc | sscore_pulse | | -49.9 | -33.9 | -69.8 |
-| q_pedestal_fc | sscore_pulse | | 0.87 | -0.32 | 2.17 |
-| static_offset_ps | sscore_pulse | | 7.3 | -3.9 | 12.9 |
-| q_error_pct | sscore_pulse | at most 10 | 7.2 | 5.9 | 6.8 |
-| q_late_pct | sscore_pulse | at most 5 | 0.71 | 0.53 | 0.65 |
-| power_mw | sscore_pulse | at most 0.45 at typ | 0.482 | 0.241 | 0.784 |
+| held_asym_pct | sampler_sweep | | 5.3 | 1.1 | 7.4 |
+| hold_cm_v | sscore_dc | | 0.798 | 0.774 | 0.810 |
+| gm_ua_per_v | sscore_dc | | 103.0 | 103.2 | 112.5 |
+| gm_spread_pct | sscore_dc | | 2.3 | 3.4 | 1.6 |
+| linear_range_v | sscore_dc | | 0.392 | 0.271 | 0.433 |
+| linear_ratio | sscore_dc | at least 1 | 1.15 | 1.10 | 1.10 |
+| q_m20_fc, q_m10_fc, q_0_fc, q_p10_fc, q_p20_fc | sscore_pulse | | 4.03, 2.77, 1.53, 0.29, -0.95 | 2.02, 1.15, 0.28, -0.60, -1.48 | 6.20, 4.55, 2.91, 1.29, -0.32 |
+| q_per_rad_fc | sscore_pulse | | -51.6 | -36.2 | -67.6 |
+| q_pedestal_fc | sscore_pulse | | 2.04 | 0.63 | 3.49 |
+| static_offset_ps | sscore_pulse | | 16.4 | 7.2 | 21.4 |
+| q_error_pct | sscore_pulse | at most 10 | 6.9 | 5.2 | 6.6 |
+| q_late_pct | sscore_pulse | at most 5 | 1.11 | 0.79 | 1.21 |
+| power_mw | sscore_pulse | at most 0.45 at typ | 0.484 | 0.245 | 0.786 |
 
-power_mw misses its row at typ (0.482 against 0.45), as described above, and stays on the pending list.
+power_mw misses its row at typ (0.484 against 0.45), as described above, and stays on the pending list. Before the dummy gates, the extracted core read q_late_pct 4.50, 5.60 and 3.69 at the three corners (see the note on hold feedthrough).
 
-The reference buffer's own pulse is placed on the core at the crossings of process with temperature and supply by pulse_crossing (its rows sscore_recovered and sscore_loop_gain, and the reference buffer's refbuf_pulse_end). Each cell gives q_late_pct, then loop_gain_factor.
+The reference buffer's own pulse is placed on the core at the crossings of process with temperature and supply by pulse_crossing (its rows sscore_recovered and sscore_loop_gain, and the reference buffer's refbuf_pulse_end). Each cell gives q_late_pct, then loop_gain_factor, on the extracted core.
 
 | Corner | -40 C, 1.7 V | -40 C, 1.9 V | 85 C, 1.7 V | 85 C, 1.9 V |
 |---|---|---|---|---|
-| typ | 1.04, 0.97 | 0.78, 1.01 | 0.76, 0.99 | 0.53, 1.04 |
-| slow_cold | 0.42, 0.85 | 0.61, 0.93 | 0.42, 0.87 | 0.41, 0.93 |
-| fast_hot | 2.17, 1.03 | 1.95, 1.08 | 1.45, 1.07 | 0.85, 1.12 |
+| typ | 1.22, 0.99 | 1.31, 1.06 | 0.88, 1.00 | 0.84, 1.07 |
+| slow_cold | 0.77, 0.88 | 0.85, 1.02 | 0.43, 0.92 | 0.43, 1.01 |
+| fast_hot | 2.29, 1.01 | 2.66, 1.08 | 1.20, 1.03 | 1.35, 1.09 |
 
-q_late_pct must stay under 5% and loop_gain_factor within 0.75 to 1.5, and both hold at all twelve points. The pulse starts as early as 3.43 ns into the hold (fast_hot at -40 C), where the transconductor has recovered to within 2.2%. At typ, 27 C and 1.8 V the same bench reads K_PD = 0.302 V/rad, Gm = 101.8 uA/V, 47.6 fC/rad with the 1.45 ns pulse, a loop-gain factor of 1.00 and q_late_pct 0.90.
+q_late_pct must stay under 5% and loop_gain_factor within 0.75 to 1.5, and both hold at all twelve points. The pulse starts as early as 3.44 ns into the hold (fast_hot at -40 C), where the transconductor has recovered to within 2.7%, and it ends at least 7.0 ns before the next track (slow_cold at 85 C and 1.7 V). At typ, 27 C and 1.8 V the same bench reads K_PD = 0.312 V/rad, Gm = 102.6 uA/V, 49.5 fC/rad with the 1.45 ns pulse, a loop-gain factor of 1.03 and q_late_pct 1.13.
 
-sampler_sweep and sscore_dc were also run at two of the crossings.
+sampler_sweep and sscore_dc were also run at two of the crossings, on the schematic of the earlier core (79 fF hold halves, before the drawn core). They have not been rerun since.
 
 | Figure | ss, 85 C, 1.7 V | ff, -40 C, 1.9 V |
 |---|---|---|
@@ -125,9 +127,9 @@ sampler_sweep and sscore_dc were also run at two of the crossings.
 | gm_ua_per_v | 84.5 | 129.9 |
 | linear_ratio | 1.50 | 0.95 |
 
-At ff and -40 C the held waveform is 10% asymmetric (held_asym_pct 10.3), which is why linear_rad reads short there, and the transconductor's range falls just short of the held peak.
+At ff and -40 C the held waveform was 10% asymmetric (held_asym_pct 10.3), which is why linear_rad reads short there, and the transconductor's range fell just short of the held peak.
 
-An operating-point run of the first cut in track mode gave these currents. The isolation inverters' devices and bias are unchanged since.
+An operating-point run of the first cut in track mode gave these currents. The isolation inverters' devices and bias, and every current source, are unchanged since.
 
 | Current | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -138,18 +140,18 @@ An operating-point run of the first cut in track mode gave these currents. The i
 
 ### Stability and start-up of the isolation inverters
 
-The stability bench splits the isolation inverter's bias loop at its gate and feedback ports and reads the loop gain by Middlebrook's double injection (a voltage run and a current run, which together give the loop gain of a bilateral loop without moving the operating point). The source is the ring-like 2 kohm, and the load is the sampler and transconductor, with the sampler tracking and then holding. The phase margin is read at every unity crossing and the worst is kept. The loop gain is 22 dB at low frequency, falls to 3.8 at 384 MHz in hold and to about 1.2 while the sampler tracks, and crosses unity near 5 GHz.
+The stability bench splits the isolation inverter's bias loop at its gate and feedback ports and reads the loop gain by Middlebrook's double injection (a voltage run and a current run, which together give the loop gain of a bilateral loop without moving the operating point). The source is the ring-like 2 kohm, and the load is the sampler and transconductor, with the sampler tracking and then holding. The phase margin is read at every unity crossing and the worst is kept. These two benches simulate the schematic.
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| isoinv_pm_deg (worse of track and hold) | at least 60 | 113.9 | 111.8 | 118.0 |
-| isoinv_unity_mhz | | 5344 | 3812 | 5809 |
-| isoinv_loop_gain_384m (hold) | | 3.79 | 3.98 | 2.89 |
-| isoinv_loop_phase_384m_deg (hold) | | -27.2 | -39.0 | -20.7 |
-| isoinv_closed_gain (at 384 MHz, hold) | | 0.617 | 0.573 | 0.619 |
+| isoinv_pm_deg (worse of track and hold) | at least 60 | 126.2 | 123.1 | 130.2 |
+| isoinv_unity_mhz | | 3663 | 2622 | 3656 |
+| isoinv_loop_gain_384m (hold) | | 3.04 | 3.01 | 2.43 |
+| isoinv_loop_phase_384m_deg (hold) | | -34.4 | -45.0 | -28.0 |
+| isoinv_closed_gain (at 384 MHz, hold) | | 0.717 | 0.658 | 0.720 |
 | isoinv_settle_ns | at most 250 | 0 | 0 | 0 |
 
-As a closed-loop check at typ, the gain with an ideal amplifier is the feedback impedance over the input impedance, 100 kohm in parallel with 18.5 fF against 17 kohm (15 kohm and the 2 kohm source) in series with 18.5 fF, which is 0.78 at 384 MHz. With the loop gain of 3.79 at -27 degrees, T / (1 + T) is 0.81, so the closed loop should pass 0.63, and the bench's closed-loop run of the whole inverter reads 0.617. The reference buffer's description has the same check on its own loop.
+As a closed-loop check at typ, the gain with an ideal amplifier is the feedback impedance over the input impedance, 100 kohm in parallel with the schematic's 15.2 fF against 17 kohm (15 kohm and the 2 kohm source) in series with 18.5 fF, which is 0.94 at 384 MHz. With the loop gain of 3.04 at -34 degrees, T / (1 + T) is 0.78, so the closed loop should pass 0.73, and the bench's closed-loop run of the whole inverter reads 0.717. The reference buffer's description has the same check on its own loop.
 
 The startup bench ramps the supply from zero in 100 ns with the 32 MHz sine running and the ring held stopped (vco_p rising with the supply to 0.9 V, vco_n at 0 V), and reads each bias as its mean over one reference cycle. isoinv_settle_ns is the later of the two inverters. It reads 0 because the bias loop's time constant is a few ns, so the first whole reference cycle after the ramp is already within 10 mV of the final value.
 
@@ -163,18 +165,20 @@ sscore_pulse holds vctrl with a source and integrates its current from 1 ns befo
 
 pulse_crossing first runs the reference buffer from its 50 ohm sine, loaded by its own sampling core, and reads the pulse delay and width in cycle 4 and the time from the pulse's end to the next track phase. It then powers the buffer down and runs sscore_pulse's method on a second core, with the pulse placed at the buffer's delay and width (placed_delay_ns and placed_width_ns check the placement) and then 1 ns later. loop_gain_factor is the charge per radian over the DC Gm, against 0.47 V ns/rad.
 
-| Testbench | CPU seconds, typ | slow_cold | fast_hot |
+CPU seconds of each `signoff sim` run on the extracted core, extraction included, with other work on the machine:
+
+| Testbench | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| sampler_sweep | 28 | 27 | 28 |
-| sscore_dc | 11 | 11 | 10 |
-| sscore_pulse | 36 | 32 | 36 |
-| stability | 2.6 | 2.7 | 2.8 |
-| startup | 8.6 | 8.6 | 8.3 |
-| pulse_crossing, each point | 84 at 27 C and 1.8 V, about 100 at the crossings | about 100 | about 100 |
+| sampler_sweep | 74 | 84 | 74 |
+| sscore_dc | 29 | 32 | 32 |
+| sscore_pulse | 80 | 75 | 85 |
+| stability (schematic) | 5.2 | 4.1 | 5.2 |
+| startup (schematic) | 8.8 | 8.1 | 7.7 |
+| pulse_crossing, each point | 260 at 27 C and 1.8 V, about 230 at the crossings | about 230 | about 230 |
 
 ### Planted fault
 
-tests/faults/sampler_pmos_on_ck.patch wires the sampler's PMOS gates to ck instead of ckb, so each transmission gate's PMOS conducts during hold and the hold caps keep following the inverters while the pulse integrates. Its [[fault]] expects the row sscore_charge to fail. On a patched copy sscore_pulse read q_error_pct 121.3 at typ, 122.5 at slow_cold and 117.7 at fast_hot, against 7.2, 5.9 and 6.8 on the clean tree (limit 10). sampler_sweep also moved, to K_PD = 0.224 V/rad at typ.
+tests/faults/sampler_pmos_on_ck.patch wires the sampler's PMOS gates to ck instead of ckb, so each transmission gate's PMOS conducts during hold and the hold caps keep following the inverters while the pulse integrates. Its [[fault]] expects the row sscore_charge to fail. On a patched copy of the earlier schematic (before the drawn core), sscore_pulse read q_error_pct 121.3 at typ, 122.5 at slow_cold and 117.7 at fast_hot, against 7.2, 5.9 and 6.8 on the clean tree (limit 10). sampler_sweep also moved, to K_PD = 0.224 V/rad at typ. It has not been rerun with the drawn core.
 
 ### Other runs
 
@@ -191,4 +195,4 @@ These ran once during design on the first cut (one input unit and 38 kohm, drive
 
 The ripple runs read the fundamental over one reference cycle after removing the slow drift. The real-ring runs read 42 samples against the ring's own zero crossings and fit five harmonics by least squares.
 
-Not run yet: the restored core with the real ring (the VCO is being redesigned), mismatch samples, the extracted layout, and the .noise estimates of kT/C and transconductor noise. Of the crossings only those in the tables above were run, and the whole loop's phase step has not been rerun with the restored gain.
+Not run yet: the core with the real ring (the VCO is being redesigned), mismatch samples, and the .noise estimates of kT/C and transconductor noise. Of the crossings only those in the tables above were run, and the whole loop's phase step has not been rerun with the dummy gates.

@@ -1,6 +1,6 @@
 # Sampling core layout (sscore)
 
-The sampling core (the two isolation inverters, the sampler and the transconductor) is drawn by layout/sscore.py, which `make layout` runs to write build/layout/sscore.gds. Magic draws every device with the kit's own generators, one cell for each size, and the script places those cells and draws its own straight wires in klayout.db. The GDS is built and never committed. The core measures 80.6 um by 119.0 um (9,593 um2, sscore.area_um2).
+The sampling core (the two isolation inverters, the sampler and the transconductor) is drawn by layout/sscore.py, which `make layout` runs to write build/layout/sscore.gds. Magic draws every device with the kit's own generators, one cell for each size, and the script places those cells and draws its own straight wires in klayout.db. The GDS is built and never committed. The core measures 99.7 um by 119.1 um (11,875 um2, sscore.area_um2).
 
 ![Layout of the sampling core](../sscore_layout.png)
 
@@ -13,7 +13,7 @@ The core is symmetric about a vertical axis. The p side (vco_p, holdp, the isola
 | Row (top down) | Contents |
 |---|---|
 | A | Bias resistor xrb on the axis. Each inverter's feedback resistor xrf stands above its two transistors, and its input resistor xrin above its MIM stack. |
-| B | Hold-cap quad on the axis. On each side, outwards: the transmission gate (xpp, then xnp as two one-finger units), the series resistor xrp, the inverter pair (xp, xn) and the MIM stack (xcin over the two xcf units). |
+| B | Hold-cap quad on the axis, standing on the foot of the row. On each side, outwards: the dummy gate (xdpp, then xdnp as two one-finger units, or xdpn and xdnn on the n side), the transmission gate (xpp, then xnp as two one-finger units), the series resistor xrp, the inverter pair (xp, xn) and the MIM stack (xcin over the two xcf units). |
 | C | Input pair on the axis, xnb and xbt to its left, and to its right the output switch xsn, its dummy xdn, the follower pair xb1 and xb2 and the pulse buffers xnd and xni. |
 | D | The PMOS devices, drawn upside down so that their drains face the NMOS drains across one channel: mirror pair xp1 and xp2 on the axis, then xb4, xb3, xdp, xsp, xpd and xpi. |
 | E | The tails xt1 and xt2, each nine fingers. |
@@ -22,6 +22,8 @@ The core is symmetric about a vertical axis. The p side (vco_p, holdp, the isola
 The order follows the signal. The ring nodes enter at the top (vco_p, vco_n), the inverters' outputs drop into the sampler, and the pair sits right under the sampler, so the hold nodes reach the pair's gates on the same tracks that the transmission gates use. Row A's resistors stand on the channel below them, so the inverter nodes a, x and buf leave each resistor in a stub of a few microns.
 
 Where a sensitive track would run beside another signal, a supply track is placed between them. In the channel under the sampler the order is buf, a, vdd, holdp, vss, holdn, so the hold nodes see neither the series nodes ap and an nor each other. The ap and an tracks, and bufp and bufn, share one track each, because each net stays on its own side of the axis.
+
+The tracks can't shield the transmission gate itself. Its source and drain strips, and the stubs that run side by side from them down to the channel, couple each series node to its own hold node, and the series node keeps following the inverter during hold. Each real gate therefore has a dummy beside it, drawn from the same cells and wired the same way but always off and cross-coupled to the other hold node, so that each hold node sees the same coupling from both series nodes (see the note on hold feedthrough). The dummy sits between the quad and the real gate, where the other hold node's track already ends. The quad stands on the foot of row B, level with the gates, which keeps those stubs short: hung from the top of the row, a smaller quad let the gates' stubs grow and the coupling rose to 5.2 fF.
 
 ## Matching
 
@@ -33,6 +35,7 @@ Where a sensitive track would run beside another signal, a supply track is place
 | Mirror xp1, xp2 | Mirror images about the axis, sharing the guard ring on the axis. |
 | Isolation inverters | The whole inverter, its resistors and its MIM stack on each side mirror the other. |
 | Series resistors, transmission gates | Mirror images about the axis. |
+| Dummy gates xdnp, xdpp, xdnn, xdpn | The transmission gate's own cells and stubs, mirrored about the axis with the real gates. |
 
 ## Devices and sizes
 
@@ -47,8 +50,8 @@ Long res_high_po bodies are cut into equal straight segments joined in series on
 |---|---|---|---|
 | xrb (bias) | 355 | 8 x 44.375 | +1.9% |
 | xrf (inverter feedback) | 107 | 4 x 26.75 | +2.7% |
-| xrin (inverter input) | 40 | 1 | none |
-| xrp, xrn (sampler series) | 5.2 | 1 | none |
+| xrin (inverter input) | 14.2 | 1 | none |
+| xrp, xrn (sampler series) | 4.2 | 1 | none |
 | xrd (degeneration) | 30 | 1 | none |
 
 Every MOSFET has its own guard ring from the generator, tied on met1 to vss (NMOS, resistors) or vdd (PMOS). Only identical neighbours share a ring. Rings of unequal cells would put their contacts out of step, so unequal PMOS cells keep 1.4 um of well spacing instead.
@@ -67,63 +70,56 @@ Every port is labelled on met2 in the top cell.
 
 ## Results
 
-signoff/sscore.toml judges the core alone at the three locked corners. The figures below come from `signoff run signoff/sscore.toml` on the extracted layout (capacitance only).
+signoff/sscore.toml judges the core alone at the three locked corners. The figures below come from `signoff run signoff/sscore.toml` on the extracted layout (capacitance only), which ended SIGNOFF PASS. This configuration also extracts the standard cells that drive ck, ckb and pulse, which is why its sscore_pulse figures differ a little from those in the sampling core's description.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS (netgen) | matched |
-| Area (sscore.area_um2) | 9,593 um2 |
-| Wiring capacitance, all nets (sscore.wiring_fF) | 351 fF |
+| Layout fault (hold_cap_via) | caught by LVS |
+| Area (sscore.area_um2) | 11,875 um2 |
+| Wiring capacitance, all nets (sscore.wiring_fF) | 414 fF |
 
-| Figure (sscore_pulse, extracted) | Limit | typ | slow_cold | fast_hot |
+| Figure (sscore_pulse, extracted core) | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| q_error_pct | at most 10 | 3.28 | 1.24 | 3.44 |
-| q_late_pct | | 3.44 | 4.21 | 2.88 |
-| q_per_rad_fc | | -31.8 | -20.2 | -46.1 |
-| gm_ua_per_v | | 101.1 | 97.7 | 111.1 |
-| power_mw | | 0.483 | 0.240 | 0.787 |
+| q_error_pct (row sscore_charge_drawn) | at most 10 | 6.79 | 4.96 | 6.54 |
+| q_late_pct | | 1.10 | 0.84 | 1.21 |
+| q_per_rad_fc | | -51.9 | -36.7 | -67.8 |
+| gm_ua_per_v | | 102.7 | 103.4 | 111.7 |
+| power_mw | | 0.484 | 0.245 | 0.786 |
 
-The wiring capacitance of the key nets, from `signoff extract signoff/sscore.toml sscore`, is listed here with its largest parts. Much of it on the MIM nodes is the fringe between each top plate and its own bottom plate, which Magic extracts and the kit's model leaves out (about 2.6 fF for a 4.9 um cap and 0.5 fF for a 2 um unit).
+The wiring capacitance of the key nets, from `signoff extract signoff/sscore.toml sscore`, is listed here with its largest parts. Much of it on the MIM nodes is the fringe between each top plate and its own bottom plate, which Magic extracts and the kit's model leaves out.
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
-| holdp | 25.6 | vss 15.3, ap 3.3, vdd 2.9, holdn 2.7 |
-| holdn | 24.1 | vss 15.9, an 3.3, holdp 2.7 |
-| xisop.x | 8.0 | vss 3.4, bufp 2.7, xisop.a 0.8 |
-| bufp | 14.4 | vss 8.1, xisop.x 2.7, vdd 2.5 |
-| xsampler.ap | 9.9 | vss 3.5, holdp 3.3, vdd 2.7 |
-| xtiacp.out | 20.6 | vss 6.5, d1 2.8, vctrl 2.4, s2 2.4 |
-| vctrl | 8.1 | out 2.4, vss 2.3, pulsed 0.9 |
-| xtiacp.dummy | 25.3 | vss 14.4, vdd 3.6 |
-| xtiacp.nb | 53.4 | vss 45.5, from its riser and four tracks (a bias node, where it does no harm) |
+| holdp | 31.6 | vss 16.1, vdd 5.1, ap 3.32, an 3.29, holdn 2.6 |
+| holdn | 29.7 | vss 17.0, an 3.31, ap 3.29, holdp 2.6, vdd 1.1 |
+| bufp | 14.9 | vss 8.3, biasp 2.6, vdd 2.5 |
+| xsampler.ap | 18.6 | vss 5.9, vdd 5.7, holdp 3.3, holdn 3.3 |
+| xtiacp.out | 20.6 | vss 6.5, d1 2.8, vctrl 2.4, s2 2.4, dummy 2.3 |
+| vctrl | 10.5 | vss 3.1, out 2.4, bm 1.3, bs 1.2 |
+| xtiacp.dummy | 32.1 | vss 17.2, bs 5.3, vdd 3.6 |
+| xtiacp.nb | 57.4 | vss 48.7, from its riser and four tracks (a bias node, where it does no harm) |
 
-### In the whole circuit
+With the devices, each hold node carries 100 fF in hold at typ (an AC run of the extracted core with ck low, current driven into holdp), of which the MIM halves are about 40 fF.
 
-With `layout` set on the core's cell, every whole-circuit bench simulates the extracted core. The sampler sweep (`signoff sim signoff/nascent_clock.toml sampler_sweep --corner CORNER`, with and without `--schematic`) gives:
+### Schematic against extracted core
+
+With `layout` set on the core's cell, every whole-circuit bench and every block bench that instantiates sscore simulates the extracted core, and the core's rows are judged there (see the sampling core's description for the figures). The sizes count the drawn wiring, so the schematic alone now reads far higher. The sampler sweep and the DC bench with `--schematic` give:
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| kpd_v_per_rad, schematic | 0.282 | 0.184 | 0.394 |
-| kpd_v_per_rad, extracted | 0.196 | 0.130 | 0.265 |
-| h3_pct, schematic | 1.21 | 1.90 | 3.81 |
-| h3_pct, extracted | 2.30 | 2.47 | 2.26 |
+| kpd_v_per_rad, schematic | 0.556 | 0.362 | 0.722 |
+| kpd_v_per_rad, extracted | 0.312 | 0.219 | 0.373 |
+| h3_pct, schematic | 5.11 | 2.48 | 8.33 |
+| h3_pct, extracted | 2.29 | 2.55 | 4.23 |
+| linear_ratio, schematic | 0.65 | 0.55 | 0.65 |
+| linear_ratio, extracted | 1.15 | 1.10 | 1.10 |
 
-The core's own rows in the whole-circuit configuration, run the same way on the extracted core (sscore_dc and sscore_pulse with `signoff sim`), come out as follows.
+The schematic misses the hold nodes' 30 fF of wiring beside 40 fF of MIM, and the 2.6 fF that the drawing adds across the inverter's feedback capacitor (bufp to biasp), so its held swing is about 1.6 times the drawn core's. Its figures are not judged.
 
-| Row | Figure | typ | slow_cold | fast_hot | Verdict |
-|---|---|---|---|---|---|
-| sscore_h3 | h3_pct, at most 10 | 2.30 | 2.47 | 2.26 | met |
-| sscore_kpd_typ, _slow_cold, _fast_hot | kpd_v_per_rad, window per corner | 0.196 | 0.130 | 0.265 | missed at typ and slow_cold |
-| sscore_linear | linear_ratio, at least 1 | 1.5 | 1.5 | 1.5 | met |
-| sscore_charge | q_error_pct, at most 10 | 3.28 | 1.24 | 3.44 | met |
-| sscore_charge_late | q_late_pct, at most 5 | 3.44 | 4.21 | 2.88 | met |
-| sscore_power | power_mw at typ, at most 0.45 | 0.483 | | | missed, as on the schematic |
-
-The extracted core's detector gain is about 0.70 of the schematic's at every corner, which puts it under the sscore_kpd_typ and sscore_kpd_slow_cold windows (0.22 and 0.176 V/rad at least). The note on the extracted detector gain has the breakdown. The loss comes from capacitance the schematic does not carry: the x node's coupling to the inverter output adds to the 18.4 fF feedback cap, and the hold nodes carry about 25 fF beside their 102 fF. The layout can't remove the MIM fringe, so the sizes of the inverter's capacitors and of the hold caps must count it.
-
-On the extracted core sscore_pulse takes 91 to 103 CPU seconds a corner, sscore_dc 26 to 30 and sampler_sweep 16 to 18, 1.3 to 2 times the schematic's.
+On the extracted core, sscore_pulse takes 75 to 85 CPU seconds a corner, sscore_dc 29 to 32, sampler_sweep 74 to 84 and each pulse_crossing point about 230, on a busy machine. The whole `signoff run signoff/sscore.toml` took 6.3 minutes on two cores.
 
 ## Not run
 
-The extracted core has not been run with mismatch samples, at the corner crossings, or with resistance extraction. The loop benches (lock_pins, lock, mc and phase_step) have not been run with it. Antenna and density rules are not checked.
+The extracted core has not been run with mismatch samples or with resistance extraction, and of the crossings only pulse_crossing has been run on it. The loop benches (lock_pins, lock, mc and phase_step) have not been run with the dummy gates. Antenna and density rules are not checked.

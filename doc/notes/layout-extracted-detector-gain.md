@@ -34,3 +34,5 @@ The gain was still about 0.70 of the schematic's. What remains is the MIM fringe
 - The hold halves shrank from 4.9 x 4.9 to 4.3 x 4.3 um (102 to 79 fF a side), so with the tracks the hold nodes again carry about 104 fF.
 
 With those sizes (and the isolation inverters' restored input network), the extracted core gives kpd_v_per_rad = 0.291, 0.203 and 0.356 V/rad at typ, slow_cold and fast_hot, inside each corner's window, with h3_pct 2.9, 3.0 and 4.2% (`signoff sim signoff/nascent_clock.toml sampler_sweep --corner ...`, core's layout set). The schematic alone now reads higher than the drawn core, and CI simulates only the extraction. Note that the wiring share of the hold and feedback capacitance does not follow the MIM corner, so the detector gain no longer tracks R * C of the kit's materials exactly; the loop-gain rows at the crossings (sscore_loop_gain) are what hold it.
+
+These K_PD figures still carried the hold feedthrough, which added to the reading. The dummy gates that cancel it, and the hold sizes that followed, are in the note on hold feedthrough.
