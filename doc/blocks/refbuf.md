@@ -99,3 +99,7 @@ These were run once and are not part of CI.
 | refbuf_timing of the first cut, fast_hot at 1.7 V, look-alike load | 0.1 | 4.51 | 1.30 |
 
 Not run yet: mismatch samples with the real load, and the crossings of transistors against the opposite passives.
+
+### Planted fault
+
+tests/faults/pulse_width_resistor.patch copies the start delay's 22.1 um resistor into the width stage in place of its own 13.4 um, a slip that the two stages' identical structure invites. Its [[fault]] expects the row refbuf_pulse_width to fail. On a patched copy, refbuf_timing read pulse_width_ns = 2.20 at typ against 1.45 on the clean tree (limit 1.1 to 1.9 ns). The sampling core's own schematic is no longer a good place for a circuit fault, because the whole-circuit configuration simulates its extracted layout, which a schematic patch does not change.

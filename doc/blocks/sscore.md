@@ -176,10 +176,6 @@ CPU seconds of each `signoff sim` run on the extracted core, extraction included
 | startup (schematic) | 8.8 | 8.1 | 7.7 |
 | pulse_crossing, each point | 260 at 27 C and 1.8 V, about 230 at the crossings | about 230 | about 230 |
 
-### Planted fault
-
-tests/faults/sampler_pmos_on_ck.patch wires the sampler's PMOS gates to ck instead of ckb, so each transmission gate's PMOS conducts during hold and the hold caps keep following the inverters while the pulse integrates. Its [[fault]] expects the row sscore_charge to fail. On a patched copy of the earlier schematic (before the drawn core), sscore_pulse read q_error_pct 121.3 at typ, 122.5 at slow_cold and 117.7 at fast_hot, against 7.2, 5.9 and 6.8 on the clean tree (limit 10). sampler_sweep also moved, to K_PD = 0.224 V/rad at typ. It has not been rerun with the drawn core.
-
 ### Other runs
 
 These ran once during design on the first cut (one input unit and 38 kohm, driven rail to rail) and are not part of CI. They were not repeated after the gain was restored.
