@@ -2,11 +2,11 @@ nascent-clock band search with mismatch, residual, then lock and spur
 .include ../spice/pll.spice
 .include ../spice/nascent_clock.spice
 
-.param band_code=0 force=0 open_hold=1 trelease=4.1u treset=300n step_cycle=1e6 step_s=0
+.param band_code=0 force=0 open_hold=1 trelease=4.45u treset=300n step_cycle=1e6 step_s=0
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-.tran 20p 5.94u
+.tran 20p 6.3u
 
 .control
 set filetype=binary

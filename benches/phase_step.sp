@@ -2,9 +2,9 @@ nascent-clock 50 ps reference phase step after a lock from reset
 .include ../spice/pll.spice
 .include ../spice/nascent_clock.spice
 
-* The search ends near cycle 140 and the loop must have stopped drifting before the step.
-.param band_code=0 force=0 open_hold=0 trelease=0 treset=300n step_cycle=190 step_s=50p
-.param run_cycles=234
+* The search ends at cycle 135 and the loop must have stopped drifting before the step.
+.param band_code=0 force=0 open_hold=0 trelease=0 treset=300n step_cycle=215 step_s=50p
+.param run_cycles=259
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)

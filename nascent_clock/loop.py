@@ -12,9 +12,9 @@ NOMINAL_PERIOD = 1 / VCO_HZ
 FINAL_CYCLES = 16
 
 # Reference cycles from the first reference edge after reset: two to synchronise the
-# reset, four to wait, then six steps of one settling, sixteen counting and one comparing.
+# reset, sixteen to wait, then six steps of one settling, sixteen counting and one comparing.
 RESET_SYNC_CYCLES = 2
-WAIT_CYCLES = 4
+WAIT_CYCLES = 16
 STEP_CYCLES = 18
 SEARCH_STEPS = 6
 

@@ -1,4 +1,4 @@
-// Band search for the ring VCO. After reset we wait four reference cycles, then
+// Band search for the ring VCO. After reset we wait sixteen reference cycles, then
 // binary-search the six band bits from the top: each step sets a trial bit, lets the
 // VCO settle for a cycle, counts prescaled VCO edges over 16 reference cycles and keeps
 // the bit when the count reaches 192 (384 MHz). At the end the prescaler stops, the
@@ -20,7 +20,9 @@ module bandsearch (
     output logic       done
 );
 
-    localparam int WAIT_CYCLES   = 4;
+    // The VCO's switched-capacitor starving reference needs up to 690 ns from the
+    // supply ramp to settle within 1%, so the first count waits for it.
+    localparam int WAIT_CYCLES   = 16;
     localparam int SETTLE_CYCLES = 1;
     localparam int COUNT_CYCLES  = 16;
     localparam int TARGET_COUNT  = 192;

@@ -37,8 +37,8 @@ def search(tmp_path, fcode0, fstep):
 
 
 # rst_n rises at 300 ns, in cycle 9. The reset synchroniser samples it at edge 10 and
-# releases the sequencer at edge 11; four waiting cycles and six steps of 18 follow.
-END_CYCLE = 11 + 4 + 6 * 18
+# releases the sequencer at edge 11; sixteen waiting cycles and six steps of 18 follow.
+END_CYCLE = 11 + 16 + 6 * 18
 
 
 @pytest.mark.parametrize("fcode0, fstep", [(420e6, 1.0e6), (500e6, 2.5e6), (395e6, 0.4e6)])

@@ -20,7 +20,7 @@ alogic [d_ref d_div d_rst d_open d_force d_in5 d_in4 d_in3 d_in2 d_in1 d_in0]
 abridge_out [d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_preset d_cp_en d_pre_en d_kick d_done]
 + [b5 b4 b3 b2 b1 b0 preset cp_en pre_en kick done] to_analog
 *MODELS*
-.tran 50p 4.2u
+.tran 50p 4.6u
 .control
 run
 meas tran t_done when v(done)={vdd/2} rise=1

@@ -11,7 +11,8 @@ rtl/bandsearch_cosim.sv, which gathers the ports into one input and one output v
 While rst_n is low, kick and preset are high and the prescaler runs, so the ring starts
 differentially and the filter sits at mid supply. rst_n is synchronised to the reference
 by two flip-flops, so the sequencer starts at the second reference edge after reset. It
-then waits four cycles and runs six steps from the top bit. Each step sets its trial bit
+then waits sixteen cycles, while the VCO's starving reference settles, and runs six steps
+from the top bit. Each step sets its trial bit
 (more capacitance, lower frequency), lets the VCO settle for one cycle, counts clk_div
 edges over 16 cycles, and compares in one cycle. The count window is synchronised into
 the clk_div domain, so it spans whole clk_div periods. Each rising edge adds two, which
@@ -19,7 +20,7 @@ counts both edges. A count of 192 or more (384 MHz or faster) keeps the trial bi
 count step is 4 MHz of VCO frequency, so the VCO is left within -4 to +4 MHz of
 384 MHz at mid control, apart from the error of the frequency law between steps.
 
-The last decision falls 112 reference cycles after the sequencer starts, 113 after the
+The last decision falls 124 reference cycles after the sequencer starts, 125 after the
 first reference edge that follows rst_n. The prescaler then stops, preset falls and the
 charge-pump pulse is enabled (cp_en), and done rises.
 
