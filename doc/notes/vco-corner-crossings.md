@@ -10,7 +10,7 @@ The starving current is Vgs(xm1)/R1 with xm1 in weak inversion, so it falls by a
 
 ## Fix
 
-Not applied. A ring current that tracks the MIM unit and not the resistor is needed, which is the switched-capacitor reference of the architecture plan (Frequency plan). It needs the 32 MHz reference at the VCO, which the present port list does not have. Short of that, a finer and wider bank (a seventh bit, which the search logic does not have) or band tracking after lock would be needed. The temperature drift also matters after lock: with Kvco near 60 MHz/V, the 0.6 V vctrl range covers only about 38 K of temperature change at a fixed band (19 K either way from mid control).
+The ring current now comes from a switched-capacitor reference clocked by the 32 MHz reference (new VCO port ref_clk), so it follows a MIM plate and V_ref rather than a resistor. V_ref is a blend of a PTAT Delta-Vgs and a Vgs, weighted so that the ring current rises with temperature by about what the ring loses. The worst band-plan cases then moved to transistors against the opposite passives, which the vco_passives command bench holds. The block description has the figures.
 
 ## Run
 
