@@ -1,12 +1,19 @@
-vco_codes: all 64 band codes at mid fine control, run by hand (not in CI)
+vco_codes: all 64 band codes at mid fine control after the reference has settled, run by hand (not in CI)
 
-.param window=32n start=12n edge=100p
+.param ramp=100n release=150n window=32n start=750n edge=100p
 
-vsup vdd 0 {vdd}
-* drivers and loads have their own source, so i(vsup) is the VCO alone
-vbench vdd_bench 0 {vdd}
+* the VCO has a source of its own, so i(vsup) is the VCO alone
+vsup vdd 0 pwl(0 0 {ramp} {vdd})
+vbench vdd_bench 0 pwl(0 0 {ramp} {vdd})
 
-* band code counter, one code every 32 ns
+* reference buffer on a 32 MHz sine through 50 ohm, charge pump held off
+vsine ref_src 0 sin(0 0.5 32meg 0 0 0)
+rsource ref_src ref_in 50
+xrefbuf vdd_bench 0 ref_in ck ckb pulse ref_clk cp_en refbuf
+xbuf_cp 0 0 0 vdd_bench vdd_bench cp_en sky130_fd_sc_hd__buf_1
+xlogic_ref ref_clk 0 0 vdd_bench vdd_bench ref_clk_logic sky130_fd_sc_hd__buf_1
+
+* band code counter from 750 ns, one code every 32 ns
 vb0 i0 0 pulse(0 {vdd} {start+window} {edge} {edge} {window-edge} {2*window})
 vb1 i1 0 pulse(0 {vdd} {start+2*window} {edge} {edge} {2*window-edge} {4*window})
 vb2 i2 0 pulse(0 {vdd} {start+4*window} {edge} {edge} {4*window-edge} {8*window})
@@ -20,17 +27,28 @@ xbuf3 i3 0 0 vdd_bench vdd_bench band3 sky130_fd_sc_hd__buf_1
 xbuf4 i4 0 0 vdd_bench vdd_bench band4 sky130_fd_sc_hd__buf_1
 xbuf5 i5 0 0 vdd_bench vdd_bench band5 sky130_fd_sc_hd__buf_1
 
-* kick released after the supply is up
-vkick ik 0 pwl(0 {vdd} 4n {vdd} {4n+edge} 0)
+* kick held through the supply ramp
+vkick ik 0 pwl(0 0 {ramp} {vdd} {release} {vdd} {release+0.1n} 0)
 xbufk ik 0 0 vdd_bench vdd_bench kick sky130_fd_sc_hd__buf_1
 
-* mid fine control through a filter-like source impedance
-vctl vcs 0 {vdd/2}
+* fine control through a filter-like source impedance
+vctl vcs 0 pwl(0 0 {ramp} {vdd/2})
 xrctl vcs vctrl 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
-xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick vco_p vco_n clk_out pre_clk vco
+xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick ref_clk vco_p vco_n clk_out pre_clk vco
 
-* wire on the control pins, as estimated for the analog top
+* sampling core as the vco_p and vco_n load, clocked, its output switch off
+xcore vdd_bench 0 vco_p vco_n ck ckb pulse vctrl sscore
+
+* wire, as estimated for the analog top
+cwire_ck ck 0 6f
+cwire_ckb ckb 0 6f
+cwire_pulse pulse 0 6f
+cwire_vctrl vctrl 0 8f
+cwire_p vco_p 0 5f
+cwire_n vco_n 0 5f
+cwire_ref ref_clk 0 4f
+cwire_cp cp_en 0 5f
 cwire_b0 band0 0 5f
 cwire_b1 band1 0 5f
 cwire_b2 band2 0 5f
@@ -38,24 +56,6 @@ cwire_b3 band3 0 5f
 cwire_b4 band4 0 5f
 cwire_b5 band5 0 5f
 cwire_kick kick 0 5f
-cwire_vctrl vctrl 0 8f
-
-* sampler inputs: wire, and a copy of the isolation inverter's input
-* (38 k into a 2 x 2 um MIM, capacitive feedback, lvt inverter)
-cwire_p vco_p 0 5f
-cwire_n vco_n 0 5f
-xrin_p vco_p iso_a_p 0 sky130_fd_pr__res_high_po w=0.35 l=40
-xcin_p iso_a_p iso_x_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcf_p iso_out_p iso_x_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xrf_p iso_out_p iso_x_p 0 sky130_fd_pr__res_high_po w=0.35 l=107
-xison_p iso_out_p iso_x_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xisop_p iso_out_p iso_x_p vdd_bench vdd_bench sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
-xrin_n vco_n iso_a_n 0 sky130_fd_pr__res_high_po w=0.35 l=40
-xcin_n iso_a_n iso_x_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcf_n iso_out_n iso_x_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xrf_n iso_out_n iso_x_n 0 sky130_fd_pr__res_high_po w=0.35 l=107
-xison_n iso_out_n iso_x_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xisop_n iso_out_n iso_x_n vdd_bench vdd_bench sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * clock tree input and wire
 cclk_tree clk_out 0 100f
@@ -63,15 +63,14 @@ cwire_clk clk_out 0 3f
 
 * prescaler, stopped, as the pre_clk load
 cwire_pre pre_clk 0 3f
-ven ien 0 0
-xbufen ien 0 0 vdd_bench vdd_bench pre_en sky130_fd_sc_hd__buf_1
+xbufen 0 0 0 vdd_bench vdd_bench pre_en sky130_fd_sc_hd__buf_1
 cwire_en pre_en 0 4f
 xpre vdd_bench 0 pre_clk pre_en clk_div prescaler
 cwire_div clk_div 0 4f
 xdiv_load clk_div 0 0 vdd_bench vdd_bench div_buf sky130_fd_sc_hd__buf_1
 
-.tran 20p {start+64*window+10n}
 .save v(vco_p) v(vco_n)
+.tran 20p 2.8u 0 50p
 
 .control
 run
@@ -80,7 +79,7 @@ let freq = vector(64)
 let k = 0
 let periods = 6
 while k < 64
-  let tk = 12n + 32n*k + 4n
+  let tk = 750n + 32n*k + 4n
   set tks = "$&tk"
   meas tran ta when vd=0 rise=1 td=$tks
   meas tran tb when vd=0 rise=7 td=$tks

@@ -1,6 +1,6 @@
 vco_drift: free-running frequency at one band code and mid control, -40 C against 85 C
 
-.param ramp=100n release=150n settle=650n
+.param ramp=100n release=150n
 
 * the VCO has a source of its own, so i(vsup) is the VCO alone
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
@@ -71,20 +71,20 @@ cwire_div clk_div 0 4f
 xdiv_load clk_div 0 0 vdd_bench vdd_bench div_buf sky130_fd_sc_hd__buf_1
 
 .save v(vco_p) v(vco_n) v(vdd)
-.tran 20p 800n 0 50p
+.tran 20p 900n 0 50p
 
 .control
 set bad = 0
 
 * -40 C: band ends, then the code nearest 384 MHz from f = f0/(1 + u*code)
 option temp=-40
-stop when time = 650n
-tran 20p 800n 0 50p
-meas tran vsupply find v(vdd) at=640n
+stop when time = 750n
+tran 20p 900n 0 50p
+meas tran vsupply find v(vdd) at=740n
 set vs = "$&vsupply"
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=620n
-meas tran tb when vd=0 rise=9 td=620n
+meas tran ta when vd=0 rise=1 td=720n
+meas tran tb when vd=0 rise=9 td=720n
 let f0 = 8/(tb - ta)/1e6
 alter vb0 dc = $vs
 alter vb1 dc = $vs
@@ -92,13 +92,13 @@ alter vb2 dc = $vs
 alter vb3 dc = $vs
 alter vb4 dc = $vs
 alter vb5 dc = $vs
-stop when time = 680n
+stop when time = 780n
 resume
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=656n
-meas tran tb when vd=0 rise=7 td=656n
+meas tran ta when vd=0 rise=1 td=756n
+meas tran tb when vd=0 rise=7 td=756n
 let f63 = 6/(tb - ta)/1e6
-if tb > 680n
+if tb > 780n
   set bad = 1
   echo "the code 63 window overran"
 end
@@ -131,13 +131,13 @@ let level = bits[4]
 alter vb4 dc = $&level
 let level = bits[5]
 alter vb5 dc = $&level
-stop when time = 720n
+stop when time = 820n
 resume
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=688n
-meas tran tb when vd=0 rise=9 td=688n
+meas tran ta when vd=0 rise=1 td=788n
+meas tran tb when vd=0 rise=9 td=788n
 let f_cold = 8/(tb - ta)/1e6
-if tb > 720n
+if tb > 820n
   set bad = 1
   echo "the -40 C window overran"
 end
@@ -146,13 +146,13 @@ set f_colds = "$&f_cold"
 * 85 C: the same code from the start, read after the same settling
 delete all
 option temp=85
-stop when time = 680n
-tran 20p 800n 0 50p
+stop when time = 780n
+tran 20p 900n 0 50p
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=650n
-meas tran tb when vd=0 rise=9 td=650n
+meas tran ta when vd=0 rise=1 td=750n
+meas tran tb when vd=0 rise=9 td=750n
 let f_hot = 8/(tb - ta)/1e6
-if tb > 680n
+if tb > 780n
   set bad = 1
   echo "the 85 C window overran"
 end

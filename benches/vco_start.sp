@@ -68,7 +68,7 @@ cwire_div clk_div 0 4f
 xdiv_load clk_div 0 0 vdd_bench vdd_bench div_buf sky130_fd_sc_hd__buf_1
 
 .save v(vco_p) v(vco_n) v(ref_clk) @m.xdut.xscl.xcopy.msky130_fd_pr__pfet_01v8_lvt[id]
-.tran 20p 800n 0 50p
+.tran 20p 1000n 0 50p
 
 .control
 * a differential cycle is counted when vco_p - vco_n rises through 0.3 V
@@ -76,7 +76,7 @@ xdiv_load clk_div 0 0 vdd_bench vdd_bench div_buf sky130_fd_sc_hd__buf_1
 * run A: kick held through the ramp
 alterparam kick_hold=1
 reset
-tran 20p 800n 0 50p
+tran 20p 1000n 0 50p
 let vd = v(vco_p) - v(vco_n)
 meas tran t10a when vd=0.3 rise=10 td=300n
 let start = (t10a - 300n)*1e9
@@ -88,7 +88,7 @@ set starts = "$&start"
 * later one stays within 1% of it.
 let icopy = abs(@m.xdut.xscl.xcopy.msky130_fd_pr__pfet_01v8_lvt[id])
 meas tran tfirst when v(ref_clk)=0.9 rise=1 td=100n
-let periods = floor((780n - tfirst)/31.25n)
+let periods = floor((980n - tfirst)/31.25n)
 let iper = vector(periods)
 let k = 0
 while k < periods

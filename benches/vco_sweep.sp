@@ -1,6 +1,6 @@
 vco_sweep: band ends, band codes around 384 MHz, fine tuning, reference ripple and power
 
-.param ramp=100n release=150n settle=650n
+.param ramp=100n release=150n
 
 * the VCO has a source of its own, so i(vsup) is the VCO alone
 vsup vdd 0 pwl(0 0 {ramp} {vdd})
@@ -86,18 +86,18 @@ set bad_tune = 0
 set bad_ripple = 0
 
 * the reference settles from the supply ramp at code 0, mid control
-stop when time = 650n
+stop when time = 750n
 run
-meas tran vsupply find v(vdd) at=640n
+meas tran vsupply find v(vdd) at=740n
 set vs = "$&vsupply"
 let vhalf = vsupply/2
 
 * band ends: code 0 is read at the end of the settling, then code 63
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=620n
-meas tran tb when vd=0 rise=9 td=620n
+meas tran ta when vd=0 rise=1 td=720n
+meas tran tb when vd=0 rise=9 td=720n
 let f0 = 8/(tb - ta)/1e6
-if tb > 650n
+if tb > 750n
   set bad_ends = 1
   echo "the code 0 window overran"
 end
@@ -107,13 +107,13 @@ alter vb2 dc = $vs
 alter vb3 dc = $vs
 alter vb4 dc = $vs
 alter vb5 dc = $vs
-stop when time = 680n
+stop when time = 780n
 resume
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=656n
-meas tran tb when vd=0 rise=7 td=656n
+meas tran ta when vd=0 rise=1 td=756n
+meas tran tb when vd=0 rise=7 td=756n
 let f63 = 6/(tb - ta)/1e6
-if tb > 680n
+if tb > 780n
   set bad_ends = 1
   echo "the code 63 window overran"
 end
@@ -131,7 +131,7 @@ if cb > 63
 end
 let n = cb - ca + 1
 let fc = vector(n)
-let tstart = 680n
+let tstart = 780n
 let k = 0
 while k < n
   let code = ca + k

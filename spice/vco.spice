@@ -1,4 +1,4 @@
-* Four-stage pseudo-differential current-fed ring VCO with a 6-bit band bank
+* Four-stage pseudo-differential current-fed ring VCO, switched-capacitor reference, 6-bit band bank
 .include bandbank.spice
 .include vcoref.spice
 
@@ -30,23 +30,27 @@ xkeep_n out_n out_p rail vss vco_keeper
 xbias vdd vss vref ntail ptail nbias_r vco_bias
 xscl vdd vss ref_clk vref ntail ptail pbias pcas vco_scl
 
-* ring mirror, 32 units of the copy in the loop, cascoded like it
+* ring mirror, 42 units of the copy in the loop, cascoded like it
+* 286 uA at typ, of which the tuning cell takes back about 40 uA at mid control.
+* With the same cascode bias, mirror and copy see the same drain voltage, so the
+* ratio does not move with the rail.
 xmr ring_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=42 m=42
 xmrc rail pcas ring_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=42 m=42
 
-* tuning, sinks a vctrl-steered share of its own tail from the rail
+* tuning, sinks a vctrl-steered share of 13 units from the rail
+* vmid is vdd/2 from 2 x 186 k, the level the loop filter's preset holds vctrl at.
 xtune vdd vss vctrl vmid nbias_r pbias pcas rail vco_tune
 xrmid_hi vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrmid_lo vmid vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* floor current, keeps the ring running slowly without a reference clock
+* floor current, about 5 uA from 186 k
 xrfloor vdd rail vss sky130_fd_pr__res_high_po w=0.35 l=200
 
 * ring, with the crossover at stage 1
 x1 n4 p4 p1 n1 rail vss vco_stage
 x2 p1 n1 vco_p vco_n rail vss vco_stage
-* 1.5x drive on the bank stage lowers the weight of a bank unit to 1.2%
+* 1.3x drive on the bank stage sets the weight of a bank unit
 x3 vco_p vco_n p3 n3 rail vss vco_stage wn=5.9 wp=11.8
 x4 p3 n3 p4 n4 rail vss vco_stage
 

@@ -1,6 +1,6 @@
-* VCO starving reference: bias voltages, switched-capacitor loop, tuning gain cell
+* VCO starving reference: bias, switched-capacitor loop, tuning cell
 
-* minimum inverter, for the clock path
+* clock-path gates, minimum size
 .subckt vco_ref_inv in out vdd vss wn=0.42 wp=0.84
 xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
@@ -23,56 +23,65 @@ xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=
 .ends vco_ref_nor3
 
 * V_ref and the bias currents
-* PTAT from two lvt devices at 1:8 density in weak inversion, CTAT from Vgs/R.
-* Both currents are copied into xrv, so vref is a resistor ratio times a blend
-* of Delta-Vgs and Vgs.
+* Copies of a PTAT and a CTAT current meet in xrv, so vref is a resistor ratio
+* times a blend of Delta-Vgs and Vgs, about 85% PTAT.
 .subckt vco_bias vdd vss vref ntail db nbias_r
-* PTAT core, about 2 uA
+* PTAT core, 1:8 in weak inversion, 35 k, about 2.2 uA
+* l = 1 um keeps the 0.8 V drain difference of xna and xnb from adding a DIBL
+* term that is not PTAT; w = 10 um is weak inversion at 2 uA.
 xna ga ga vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnb db ga sb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8
 xrp sb vss vss sky130_fd_pr__res_high_po w=0.35 l=37
 xpa ga db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpb db db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* start-up: su is high only while ga sits near vss
+* start-up, on only while ga sits near vss
+* The weak l = 20 um pull-up lets xsi_n hold su low once ga reaches its working
+* point. l = 2 um on xsu keeps the kick small, and vref still overshoots by about
+* a third at slow_cold before it settles.
 xsu db su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsi_n su ga vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsi_p su ga vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* CTAT core, Vgs(xm1)/R, about 4 uA; the resistor load leaves it no zero-current state
+* CTAT core, Vgs(xm1)/R, about 4.4 uA
+* The resistor load leaves it no zero-current state, so it needs no start-up.
 xm1 cg cs vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrd vdd cg vss sky130_fd_pr__res_high_po w=0.35 l=150
 xm2 dc cg cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=112
 xpc dc dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vref
+* vref, 0.61 V at typ; three PTAT units and 0.3 of a CTAT unit
 xvp vref db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
 xvc vref dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 xrv vref vss vss sky130_fd_pr__res_high_po w=0.35 l=66.7
+* 0.2 pF holds vref against the amplifier's gate kick at each sample
 xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* loop amplifier tails, PTAT
+* PTAT sink bias for the cascode diodes and the tuning tails
 xtp ntail db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtn ntail ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tuning input tails, a blend with a small temperature coefficient
+* tuning input tails, I_R = I_ctat - 0.4 * I_ptat, about 7.7 uA a side
+* Larger when the transistors are slow and cold, where the ring turns a given
+* share of current into more frequency. w = 32 um keeps the tails saturated at
+* vctrl = 0.55 V and 1.7 V.
 xrc_r nbias_r dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 xrp_r nbias_r ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrn nbias_r nbias_r vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 .ends vco_bias
 
 * switched-capacitor loop
-* The copy xcopy charges ca or cb for one whole reference period each, chosen by
-* the toggle q, so the duty cycle of ref_clk does not enter the current. The end
-* voltage is sampled onto cs and a continuous transconductor integrates cs - vref
-* onto the held gate pbias, so at balance the amplifier input holds still.
+* xcopy charges ca or cb for one whole reference period each, picked by the
+* toggle q, so the duty cycle of ref_clk does not enter the current. The end
+* voltage is sampled onto cs, and a continuous amplifier integrates cs - vref
+* onto the held gate pbias, so at balance its input does not move.
 .subckt vco_scl vdd vss ref_clk vref ntail ptail pbias pcas
-* clock buffer, one small inverter on ref_clk
+* clock buffer, one minimum inverter on ref_clk
 xb1 ref_clk rb vdd vss vco_ref_inv
 xb2 rb rc vdd vss vco_ref_inv wn=0.84 wp=1.68
 
-* toggle on the rising edge of rc (TSPC)
+* toggle on the rising edge of rc, TSPC as in the prescaler
 xt1 ta qb_int vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xt2 tx rc ta vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xt3 tx qb_int vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -85,7 +94,8 @@ xt9 td ty vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xq1 qb_int q vdd vss vco_ref_inv
 xq2 q qb vdd vss vco_ref_inv
 
-* delayed copies of rc, so the sample and reset windows open only after q has settled
+* Delayed copies of rc. The sample window opens four inverters and the reset
+* eight after the edge, so neither sees the toggle in flight.
 xd1 rc d1 vdd vss vco_ref_inv wn=0.42 wp=0.42
 xd2 d1 d2 vdd vss vco_ref_inv wn=0.42 wp=0.42
 xd3 d2 d3 vdd vss vco_ref_inv wn=0.42 wp=0.42
@@ -96,52 +106,62 @@ xd7 rcdb d7 vdd vss vco_ref_inv wn=0.42 wp=0.42
 xd8 d7 rcdd vdd vss vco_ref_inv wn=0.42 wp=0.42
 xd9 rcd rcdn vdd vss vco_ref_inv
 
-* phases
+* sample while rc is high, reset while it is low, on the plate at rest
 xsa q rcdn samp_a vdd vss vco_ref_nor2
 xsb qb rcdn samp_b vdd vss vco_ref_nor2
 xra q rc rcdd rst_a vdd vss vco_ref_nor3
 xrb qb rc rcdd rst_b vdd vss vco_ref_nor3
 
-* steering cascodes, gate at pcas to conduct and at vdd to block
+* steering drivers, low level pcas_sw to conduct, vdd to block
 xga_p ga_drv q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xga_n ga_drv q pcas_sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgb_p gb_drv qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xgb_n gb_drv qb pcas_sw vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* copy of one ring-mirror unit
+* copy of one ring-mirror unit, steered by its two cascodes
+* A saturated PMOS cannot conduct back from the charged plate, so the hand-over
+* never shorts ca to cb and needs no non-overlap.
 xcopy k pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcas_a ca ga_drv k vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcas_b cb gb_drv k vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* C_ref, large plates
+* C_ref, 346 fF plates
+* Large plates spread only +13/-12% with the MIM corner, against +28/-24% for
+* the bank's 1.15 um unit. The reset switches are 0.84 um to clear 0.6 V in a
+* few ns.
 xca ca vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xcb cb vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xrsa ca rst_a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrsb cb rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * sample onto cs
+* 200 fF keeps the switch's charge injection step near 1 mV.
 xssa ca samp_a cs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xssb cb samp_b cs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
-* integrator: degenerated PMOS pair, symmetrical load, output on the held gate
+* loop amplifier, degenerated PMOS pair with a symmetrical load into pbias
 * cs above vref means too much current, so the output then sources into pbias.
-xot1 amp_s1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
-xot2 amp_s2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
-xro amp_s1 amp_s2 vss sky130_fd_pr__res_high_po w=0.35 l=268
+* 2.2 uA tails cap a bad early sample at about 40 mV of pbias a period, and the
+* 135 k gives 5.7 uS, near critical damping at typ. The l = 4 um NMOS mirrors
+* and the PMOS mirror at the copy's density keep the offset under 5 mV.
+xot1 amp_s1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xot2 amp_s2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xro amp_s1 amp_s2 vss sky130_fd_pr__res_high_po w=0.35 l=145
 xo1 amp_d1 cs amp_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo2 amp_d2 vref amp_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn1 amp_d1 amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 amp_d2 amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1m pbias amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2m amp_e amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpe amp_e amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpm pbias amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpe amp_e amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpm pbias amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* hold capacitor, split between vdd and vss so that a supply ramp leaves pbias
-* near its working point
-xchp vdd pbias sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xchn pbias vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* hold capacitor, 1.37 pF to vdd and 0.73 pF to vss
+* The split, with the mirror gates, leaves pbias near vdd - 0.7 V after a supply
+* ramp, close to its working point.
+xchp vdd pbias sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+xchn pbias vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * cascode bias, wide-swing: a long diode over a PTAT sink
 xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -155,13 +175,15 @@ xncas_sw pcas_sw ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.
 xccas_sw pcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends vco_scl
 
-* tuning gain cell
-* The input pair splits I_R by (vctrl - vmid) / (R_d * I_R), a resistor ratio. The
-* weak-inversion diodes and output pair copy that split onto a tail taken from the
-* ring mirror, so the tuning current is a fixed fraction of the ring current per
-* volt at every corner. The output sinks from the rail, so vctrl up speeds the ring.
+* tuning cell
+* The input pair splits I_R by (vctrl - vmid) / (R_d * I_R), a resistor ratio.
+* The diodes and the output pair copy that split onto a tail of 13 ring-mirror
+* units, so the tuning current is a share of the ring current per volt at every
+* corner. The output sinks from the rail, so vctrl up speeds the ring.
 .subckt vco_tune vdd vss vctrl vmid nbias_r pbias pcas rail
-* input pair
+* input pair, 78 k between the sources
+* w = 80 um puts the pair deep in weak inversion, so its sources stay above
+* 0.1 V at vctrl = 0.55 V, ss and -40 C.
 xi1 t1 vctrl u1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xi2 t2 vmid u2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xit1 u1 nbias_r vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -175,9 +197,12 @@ xm1 w1 t1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xm2 w2 t2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xw1 w1 w1 bot vss sky130_fd_pr__nfet_01v8_lvt w=7.7 l=0.5 ad=2.233 as=2.233 pd=15.98 ps=15.98
 xw2 w2 w2 bot vss sky130_fd_pr__nfet_01v8_lvt w=7.7 l=0.5 ad=2.233 as=2.233 pd=15.98 ps=15.98
+* bot at about 0.25 V gives the output tail its headroom
 xrbot bot vss vss sky130_fd_pr__res_high_po w=0.35 l=17
 
-* output pair on a copy of the reference current
+* output pair on 13 ring-mirror units
+* Diodes and outputs run at the same current density, so the split copies over
+* although I_R and the reference current move apart with the passives.
 xo1 vdd w1 cst vss sky130_fd_pr__nfet_01v8_lvt w=91 l=0.5 ad=26.39 as=26.39 pd=182.6 ps=182.6
 xo2 rail w2 cst vss sky130_fd_pr__nfet_01v8_lvt w=91 l=0.5 ad=26.39 as=26.39 pd=182.6 ps=182.6
 xot cst ntune vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=13 m=13

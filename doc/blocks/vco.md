@@ -1,189 +1,175 @@
 # VCO
 
-The VCO is a four-stage pseudo-differential ring of lvt inverters. All eight inverters run from one internal rail, and a PMOS mirror feeds that rail with a fixed current, so the ring settles at whatever rail voltage lets it draw that current (about 0.9 V at typ). Frequency then follows the current and the node capacitance. A cross-coupled keeper pair of half-size inverters sits on every stage and forces the two halves apart. The crossover between the halves is at stage 1.
+The VCO is a four-stage pseudo-differential ring of lvt inverters. All eight inverters run from one internal rail, fed by a cascoded PMOS mirror, so the ring settles at whatever rail voltage lets it draw that current (about 0.85 V at typ) and its frequency follows the current and the node capacitance. A cross-coupled keeper pair of half-size inverters sits on every stage and forces the two halves apart, and the crossover between the halves is at stage 1. A 6-bit MIM bank on the stage-3 pair sets the band.
+
+What is new in this version is where the ring current comes from. It is set by a switched-capacitor reference clocked by the 32 MHz reference, I = C_ref * V_ref * f_ref, so the free-running frequency follows a ratio of MIM capacitors and a bandgap-like voltage rather than a resistor. The fine tuning is a vctrl-steered share of a copy of the same current.
 
 ## How it works
 
-### Starving current
+### Switched-capacitor reference
 
-The ring current comes from a reference that sets I = Vgs(xm1)/R1 in xm2, mirrored 1:4 by xmp1 and xmp3. There is no reference clock at the VCO, so we use the fallback of the architecture plan (Frequency plan) and of the design review (DR6), a current referenced to res_high_po, and let a transistor in the reference correct for the resistor. xm1 runs in weak inversion (0.12 uA per square), so its Vgs rises by about 12% at slow_cold and falls by about 10% at fast_hot. That nearly cancels the resistor corner (+10% and -12% with temperature), and what is left of the current change offsets the ring's own corner drift. At code 0 and mid control the ring then runs at 448 MHz at typ, 448 MHz at slow_cold and 430 MHz at fast_hot. This leans on the pairing of cold with ss and of hot with ff in those corners, and it does not hold where they cross (see Corner crossings below).
+A copy of one ring-mirror unit (xcopy, the ring mirror has 42 of them) charges one of two 13 x 13 um MIM plates, ca or cb, for exactly one reference period each. A divide-by-2 toggle on the rising edge of the buffered ref_clk picks the plate, so each plate integrates from one rising edge to the next and the duty cycle of ref_clk does not enter the current. In the following period that plate is first sampled onto cs (while ref_clk is high) and then reset to vss (while it is low). The sample and reset windows open on copies of ref_clk delayed by four and eight inverters, so they start only after the toggle has settled.
 
-xm1 takes its current from a 140 kohm resistor (xrd) rather than a PMOS load. With a resistor, the reference loop has no zero-current state, so it starts with the supply and needs no start-up device. The mirror devices are l = 1 um because at 0.5 um their ratio moved from 4.0 to 5.3 over the corners with the different Vds of the diode and the output (see the note on the mirror ratio).
+The copy is cascoded by the two steering devices themselves: the one that conducts has its gate at pcas_sw, the other at vdd. Because a saturated PMOS cannot conduct from one plate back into the other, the two plates are never shorted during the hand-over, and the copy's drain stays at the same voltage throughout the period.
+
+A degenerated PMOS pair compares cs with vref and integrates the difference as a current onto the held gate pbias. The amplifier's input only moves when cs is refreshed, and at balance the refreshed value equals the old one, so almost no charge reaches pbias from one period to the next. pbias has 1.37 pF to vdd and 0.73 pF to vss, besides about 1.4 pF of mirror gates. We split it that way so that a supply ramp leaves pbias near vdd - 0.7 V, its working point, instead of at vss (full current) or vdd (no current). The amplifier's tails are only 2.2 uA a side, so a bad sample in the first periods moves pbias by at most about 40 mV a period, and its 135 kohm of degeneration sets Gm near 5.7 uS, which puts the loop near critical damping at typ.
+
+| Quantity | Value at typ |
+|---|---|
+| C_ref (each plate, 13 x 13 um) | 346 fF (303 fF low, 391 fF high) |
+| V_ref | 0.61 V (0.55 V at -40 C, 0.68 V at 85 C) |
+| Copy current, C_ref * V_ref * 32 MHz | 6.8 uA |
+| Ring mirror, 42 units | 286 uA |
+| Hold capacitance on pbias | 1.37 pF to vdd, 0.73 pF to vss, about 1.4 pF of gates |
+| Sample capacitor cs | 200 fF |
+| Loop amplifier | PMOS pair, 2.2 uA a side, 135 kohm between the sources |
+
+### V_ref
+
+vco_bias holds two small self-biased cores. One is a PTAT core of two lvt NMOS at 1:8 density in weak inversion with 35 kohm in the source of the wide one (about 2.2 uA). It has a zero-current state, so a start-up device (xsu) pulls its PMOS gate down while the diode node ga sits near vss, and turns off once ga passes the trip point of a weak inverter. The other is a CTAT core that sets Vgs(xm1)/R (about 4.4 uA); its resistor load leaves it no zero-current state. Copies of both currents flow into one resistor, so vref is a resistor ratio times a blend of Delta-Vgs and Vgs. The blend is about 85% PTAT, which gives vref a coefficient near +0.18%/K. The ring at a fixed current runs about 14% slower at 85 C than at -40 C, and its frequency goes only as about the 0.65th power of its current at code 0, so it needs that much.
 
 ### Fine tuning
 
-xmt is an lvt NMOS with vctrl on its gate and 51 kohm (xrt) in its source. Its drain current joins that of xm2 in the mirror diode, so the tuning current is a resistor current like the starving current, and Kvco/f holds within 6% over the corners. At mid control xmt carries about 6 uA against 49 uA in xm2. At slow_cold the lower end of the vctrl range (0.55 V) is close to the threshold of xmt, so the lower half of the range tunes less than the upper half (16.6 against 20.1 MHz).
+vco_tune takes an NMOS input pair with vctrl on one gate and vmid (vdd/2 from a 2 x 186 kohm divider) on the other. The pair has split tails of I_R/2 and 78 kohm between its sources, so it splits I_R by (vctrl - vmid) / (R_d * I_R), a ratio in which the resistor corner cancels. PMOS mirrors copy the two halves into two weak-inversion NMOS diodes, and an NMOS output pair on the same gates copies the split onto a tail of 13 ring-mirror units. The side that grows as vctrl falls sinks its current from the rail, so vctrl up speeds the ring. The tuning current is therefore a share of the reference current per volt, and the loop gain does not follow the resistor corner. I_R is the CTAT core's current less 0.4 of the PTAT current, which is larger where the ring is slow and cold and so takes back most of the higher current exponent that the ring has there (see the note on Kvco/f).
+
+### Floor current
+
+A 186 kohm res_high_po from vdd to the rail gives the ring about 5 uA of its own. Without a reference clock the ring keeps running on it, slowly, instead of stopping (see Without a reference clock below).
 
 ### Band bank
 
-The bank (bandbank) sits on the stage-3 pair and is binary, band0 being the LSB. Every bit is made of 1 x 1 um MIM units, each behind its own 0.42 um lvt switch (copied with m=), and bit k has 2^(k-1) units on each node for k from 1 to 5. The switch is on the ring side with the MIM to vss, so an open bit leaves only the switch junction on the node. Bit 0 is half a unit, made by a switch that shorts the upper unit of a two-unit divider.
-
-The bank's weight sets the step. One unit is 1.2% of the period at typ. Stage 3 has 1.5 times the drive of the other stages, so the same bank adds less delay there (about 11% less than with equal drive). The fixed load of every node is mostly ring transistor gate, so the MIM corner moves the bank and hardly the ring. With the MIM corner at +31% and -25% and the resistor following it, the bank is strongest at slow_cold, where the largest step inside 360 to 408 MHz is 3.1 MHz, and weakest at fast_hot, where code 63 still reaches 343 MHz. For example, at typ code 27 gives 383.6 MHz.
+The bank (bandbank) sits on the stage-3 pair and is binary, band0 being the LSB. Every bit is made of 1.15 x 1.15 um MIM units, each behind its own 0.42 um lvt switch (copied with m=), and bit k has 2^(k-1) units on each node for k from 1 to 5. Bit 0 is half a unit, made by a switch that shorts the upper unit of a two-unit divider. Stage 3 has 1.3 times the drive of the other stages.
 
 ### Outputs
 
-vco_p and vco_n are the stage-2 nodes. They swing from 0 V to the rail, which a hand-run deck at code 27 put at 0.89 V at typ, 0.95 V at slow_cold and 0.84 V at fast_hot, with the rise from 0.2 to 0.6 V taking about 160 ps at typ. The sampler's isolation inverters therefore see about half the supply, not a full-swing drive. The stage-4 nodes drive a level shifter (lvt NMOS inputs, cross-coupled PMOS), so the ring sees equal loads on both sides. One shifter output drives two inverters into clk_out (100 fF of clock tree), the other drives one inverter into pre_clk. Both first stages are the same low-trip inverter, which answers early on the slow rising edge of the shifter and keeps clk_out high for 46 to 51% of the period.
-
-The kick input drives a minimum NMOS that pulls p1 to vss. While kick is high the ring stops with p1 low and n1 high, which is a differential state, so when kick falls the ring starts differentially (the design review, DR4).
+vco_p and vco_n are the stage-2 nodes and swing from 0 V to the rail. The stage-4 nodes drive a level shifter (lvt NMOS inputs, cross-coupled PMOS), so the ring sees equal loads on both sides. One shifter output drives two inverters into clk_out (100 fF of clock tree), the other one inverter into pre_clk. The kick input drives a minimum NMOS that pulls p1 to vss. While kick is high the ring stops with p1 low and n1 high, a differential state, so the ring starts differentially when kick falls (the design review, DR4).
 
 ## Ports
 
 | Port | Direction | Description |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.9 V |
-| vctrl | in | fine control, vdd/2 +- 0.3 V, drives the gate of xmt only |
+| vctrl | in | fine control, vdd/2 +- 0.3 V, gates only |
 | band0 to band5 | in | band code from buf_1 outputs, band0 the LSB; 1 adds capacitance |
 | kick | in | high holds the ring stopped with stage 1 apart; the ring starts when it falls |
-| vco_p, vco_n | out | stage-2 ring nodes, 0 V to the rail, for the sampler's coupling capacitors |
+| ref_clk | in | 32 MHz reference from the reference buffer's small inverter; one minimum inverter of load |
+| vco_p, vco_n | out | stage-2 ring nodes, 0 V to the rail, for the sampler's isolation inverters |
 | clk_out | out | 384 MHz, full swing, sized for 100 fF |
 | pre_clk | out | full swing, for the prescaler |
 
+## Frequency plan
+
+The ring current is 42 * C_ref * V_ref * f_ref less the tuning share, so at a fixed band code the frequency follows C_ref over the ring's node capacitance, which is mostly transistor gate. At code 0 the ring's frequency goes as about the 0.65th power of its current (ring fed an ideal current at typ: 373, 426 and 473 MHz at 180, 220 and 260 uA), so a change of C_ref moves f(0) by about 0.65 times as much. The bank's step near 384 MHz goes as f^2 * C_unit / (C_node * f(0)).
+
+### Choice of C_ref
+
+Two ways were open. Both are worked out below with the ring as built, and with the kit's MIM corners: a 1.15 um bank unit is 3.38 fF at nom, -23.5% low and +28.4% high, and a 13 um plate is 346 fF, -12.3% low and +13.1% high.
+
+| | C_ref of bank units | C_ref of large plates (built) |
+|---|---|---|
+| f(0) against typ, passives low / high | -16% / +18% | -8% / +8% (measured -7.6% / +7.9%) |
+| Step near 384 MHz, passives low / high | steady (C_unit / C_ref fixed) | -17% / +19% by this arithmetic (largest step measured at typ -8% / +2%) |
+| Fixed MIM share of node capacitance for f(0) within +-8% | about 34% of each ring node | none |
+| Ring current for the same f(0) | at least +50% | as built |
+
+With unit C_ref and no fixed share, f(0) spreads about twice as far, and covering it would need a bank about 50% stronger and so steps near 5 MHz. With the fixed share the spread is held, but the ring, reference and tuning power at typ would rise from 0.78 mW to about 1.1 mW or more, the whole of the row's budget. The large plates hold the plan with margin on both ends at 0.78 mW, so we built those. The bank then spreads further than f(0), and in the same direction: where the passives are high, f(0) is 8% up and the bank is 28% stronger, so code 63 comes down by more than code 0 went up.
+
+### The plan, case by case
+
+The extremes are the transistors against the opposite passives, which the vco_passives command bench runs. Figures are from the schematic, vco_sweep and vco_passives, 50 ps maximum time step.
+
+| Figure | Limit | Worst case | Value |
+|---|---|---|---|
+| f(0) | at least 408 MHz | slow_cold with low passives | 413.8 MHz |
+| f(63) | at most 360 MHz | fast_hot with high passives | 355.5 MHz |
+| Largest step inside 360 to 408 MHz | at most 4 MHz | slow_cold, -40 C, 1.9 V | 3.61 MHz |
+| Kvco/f | 0.133 to 0.180 /V | fast_hot with high passives; slow_cold | 0.1416; 0.1787 /V |
+
+With high passives f(63)/f(0) is 0.645 to 0.678, and with low passives 0.696 to 0.727. Both ends hold with about 5 MHz to spare (1.4% of f(0) and 1.3% of f(63)), which is thin, and a stronger bank would buy room at the f(63) end at the cost of the step. The largest step inside 360 to 408 MHz is 3.61 MHz (slow_cold, -40 C, 1.9 V), under the 4 MHz that the band search's count quantum assumes, so the search's residual stays within the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
+
+### Ripple and Kvco/f
+
+The 32 MHz ripple on the ring mirror current is at most 0.0158% (fast_hot, -40 C, 1.9 V). At a current exponent near 0.8 around 384 MHz that is a peak deviation of about 49 kHz, a reference spur near -62 dBc, against -58 dBc in the plan's budget.
+
+Kvco/f at the code nearest 384 MHz is 0.1564/V at typ and stays between 0.1416 and 0.1787/V (-9.4% to +14.2% of typ) at every corner, crossing and passive swap that was run. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f).
+
+### Temperature drift
+
+V_ref rises about 0.18%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +3.3 MHz from -40 to 85 C at typ, +13.6 at slow_cold and -9.7 at fast_hot, against 14 MHz.
+
 ## Results
 
-Every figure below comes from the schematic (spice/vco.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner. Loads in the benches are 100 fF on clk_out, the prescaler (stopped) on pre_clk, and on vco_p and vco_n a copy of the isolation inverter's input network, with wire as estimated for the analog top.
+Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. In a comparison at typ before the last resizing, a 50 ps step read frequencies about 0.25% low against a 20 ps step (438.0 against 439.1 MHz at code 0), the largest step 0.04 MHz low and Kvco 0.5% low, for about 60% of the CPU time.
 
-The level shifter's inputs were widened from 1 to 2 um after a mismatch sample left it stuck (see the note on the level shifter). The rows for code 0, code 63, the largest step, the code nearest 384 MHz, Kvco, the ring power and the clk_out high time come from vco_sweep after that change. The other rows, and the 64-code table below, come from runs before it and were not repeated.
+### Band plan, vco_sweep
 
-| Figure | typ | slow_cold | fast_hot | Bench |
+| Corner (transistors and passives), crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) | Up / down from vdd/2 (MHz) | Ripple (%) | Ring power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 479.9 | 329.9 | 2.93 | 34 | 60.1 | 0.1564 | 15.1 / 21.0 | 0.0069 | 0.784 |
+| typ, -40 C, 1.7 V | 477.7 | 316.1 | 3.49 | 30 | 63.6 | 0.1659 | 15.9 / 22.3 | 0.0082 | 0.664 |
+| typ, -40 C, 1.9 V | 500.4 | 330.5 | 3.17 | 37 | 57.4 | 0.1499 | 14.9 / 19.6 | 0.0101 | 0.798 |
+| typ, 85 C, 1.7 V | 464.9 | 329.2 | 2.76 | 32 | 61.8 | 0.1610 | 15.4 / 21.7 | 0.0050 | 0.775 |
+| typ, 85 C, 1.9 V | 480.5 | 340.1 | 2.66 | 38 | 59.4 | 0.1548 | 14.8 / 20.8 | 0.0064 | 0.917 |
+| slow_cold | 487.4 | 301.4 | 3.32 | 28 | 68.7 | 0.1787 | 16.7 / 24.6 | 0.0044 | 0.701 |
+| slow_cold, -40 C, 1.9 V | 509.4 | 310.1 | 3.61 | 32 | 58.9 | 0.1532 | 15.1 / 20.2 | 0.0054 | 0.844 |
+| slow_cold, 85 C, 1.7 V | 487.1 | 324.3 | 2.82 | 34 | 57.6 | 0.1502 | 14.3 / 20.2 | 0.0031 | 0.826 |
+| slow_cold, 85 C, 1.9 V | 503.2 | 332.0 | 2.88 | 37 | 58.0 | 0.1507 | 14.4 / 20.4 | 0.0037 | 0.979 |
+| fast_hot | 448.3 | 339.7 | 2.28 | 33 | 62.3 | 0.1624 | 15.7 / 21.7 | 0.0094 | 0.869 |
+| fast_hot, -40 C, 1.7 V | 456.6 | 325.3 | 2.92 | 30 | 62.9 | 0.1637 | 15.9 / 21.8 | 0.0125 | 0.635 |
+| fast_hot, -40 C, 1.9 V | 476.4 | 341.1 | 2.79 | 38 | 58.3 | 0.1516 | 15.2 / 19.8 | 0.0158 | 0.761 |
+| fast_hot, 85 C, 1.7 V | 434.3 | 328.6 | 2.38 | 25 | 63.6 | 0.1653 | 15.9 / 22.2 | 0.0080 | 0.736 |
+
+slow_cold at -40 C and 1.7 V and fast_hot at 85 C and 1.9 V are the corners themselves. The ring power row is judged at typ only; the other corners are listed for the budget. The level shifter and drivers take another 0.19 mW at typ, and clk_out is high for 46 to 50% of the period over all runs.
+
+### Band plan with the passives swapped, vco_passives
+
+| Transistors (corner) | Passives | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) |
+|---|---|---|---|---|---|---|---|
+| typ | low | 443.4 | 322.4 | 2.70 | 26 | 60.8 | 0.1585 |
+| typ | high | 517.7 | 334.1 | 2.99 | 40 | 59.3 | 0.1549 |
+| slow_cold | low | 413.8 | 288.2 | 3.09 | 11 | 68.5 | 0.1785 |
+| fast_hot | high | 524.4 | 355.5 | 2.64 | 48 | 54.4 | 0.1416 |
+
+### Drift, vco_drift
+
+| Corner | Code | -40 C (MHz) | 85 C (MHz) | Drift (MHz) |
 |---|---|---|---|---|
-| Frequency at code 0, mid control (MHz) | 444.68 | 445.13 | 426.92 | vco_sweep |
-| Frequency at code 63, mid control (MHz) | 325.34 | 296.19 | 340.91 | vco_sweep |
-| Largest step inside 360 to 408 MHz (MHz) | 2.50 | 3.02 | 1.86 | vco_sweep |
-| Monotonic over the swept codes | 1 | 1 | 1 | vco_sweep |
-| Code nearest 384 MHz | 27 | 21 | 28 | vco_sweep |
-| Kvco over vdd/2 +- 0.3 V (MHz/V) | 60.3 | 61.3 | 63.0 | vco_sweep |
-| Tuning up / down from vdd/2 (MHz) | 18.9 / 17.3 | 20.1 / 16.6 | 19.7 / 18.5 | vco_sweep |
-| Kvco/f at the code nearest 384 MHz (1/V) | 0.157 | 0.160 | 0.165 | vco_sweep |
-| Ring, reference and tuning power (mW) | 0.521 | 0.467 | 0.592 | vco_sweep |
-| Level shifter and drivers, 100 fF load (mW) | 0.224 | 0.175 | 0.237 | vco_sweep |
-| Kick release to tenth differential cycle (ns) | 32.3 | 33.8 | 32.3 | vco_start |
-| Kick pulse end to tenth differential cycle (ns) | 24.2 | 27.6 | 25.4 | vco_start |
-| Differential swing before the pulse, kick low through the ramp (V) | 1.78 | 1.90 | 1.65 | vco_start |
-| clk_out high time over the period (%) | 47.9 | 45.6 | 49.4 | vco_sweep |
+| typ | 34 | 382.5 | 385.9 | +3.3 |
+| slow_cold | 27 | 387.0 | 400.6 | +13.6 |
+| fast_hot | 38 | 385.2 | 375.5 | -9.7 |
 
-The power and duty rows are read at the code nearest 384 MHz and mid control. Driver power is the VCO's supply power less the ring row. At typ both are inside their budgets (1.1 mW and 0.25 mW).
+### Start-up, vco_start
 
-In run B of vco_start the ring never rested in its common-mode state. It came up differential during the ramp at every corner, most likely because the kick device on p1 makes the netlist slightly asymmetric. The kick pulse then stopped and restarted it, which the start_cm_ns figure times.
+| Corner | Reference within 1% (ns from the ramp start) | Reference current (uA) | Kick release to tenth cycle (ns) | Kick pulse end to tenth cycle (ns) |
+|---|---|---|---|---|
+| typ | 595 | 6.81 | 30.5 | 23.3 |
+| slow_cold | 690 | 6.47 | 64.2 | 48.1 |
+| fast_hot | 563 | 7.01 | 34.9 | 25.8 |
 
-### Corner spread
+The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n (two to release the reset, WAIT cycles, one to settle), and the whole-circuit benches release rst_n at 300 ns. With the slowest corner at 690 ns, the search must wait 16 cycles instead of 4, which puts the first window at 894 ns, more than six reference periods after the reference has settled everywhere. The search then ends at cycle 124 instead of 112, inside the lock budget's margin.
 
-| Corner | Code 0 against typ | Code 31 (MHz) | Code 63 against typ |
-|---|---|---|---|
-| typ | 0 | 378.4 | 0 |
-| slow_cold | +0.1% | 360.4 | -9.0% |
-| fast_hot | -4.1% | 381.6 | +4.8% |
+## Without a reference clock
 
-At these three corners the ring itself (code 0) stays within 4.1% of typ, well inside the plan's 13%. What spreads is the bank, because it is MIM and the ring is mostly transistor. The frequency plan is met at all three corners with margins of 5.3% (code 0 at fast_hot against 408 MHz), 4.8% (code 63 at fast_hot against 360 MHz) and 23% (the step at slow_cold against 4 MHz).
+NOCLOCK
 
 ## Size and cost
 
 | Item | Count |
 |---|---|
-| MOSFET instances (ring 32, reference and tuning 5, kick 1, bank 12, shifter and drivers 10) | 60 |
-| Unit devices drawn (bank switches and xmp3 copies counted one by one) | 115 |
-| res_high_po | 3 |
-| MIM instances (units) | 14 (66) |
+| MOSFET instances (ring 32, mirror and outputs 13, bias 17, switched-capacitor loop 80, tuning 16, bank 12) | 170 |
+| res_high_po | 10 |
+| MIM instances | 23 |
+| MIM area (C_ref 346 um2, hold 1037 um2, bank about 260 um2, the rest 500 um2) | about 2100 um2 |
 
-The simulator sees 60 MOSFETs, because m= copies are one instance. The VCO alone (static band buffers and kick buffer, capacitive loads) takes about 49 CPU seconds per simulated microsecond at typ with a 20 ps maximum step and about 23 s with a 50 ps step, one thread, from the difference of a 100 ns and an 1100 ns run. The CI benches take 71, 73 and 76 CPU seconds (vco_sweep at typ, slow_cold, fast_hot) and 59, 71 and 66 s (vco_start).
+The CPU time of each VCO bench at each corner, one thread, is below. The machine was shared with three other sign-off jobs while the runs were made, so these are the user times of separate runs of the same decks.
 
-## Band table
-
-vco_codes steps the code up by one every 32 ns in one transient and reads six periods of vco_p - vco_n after 4 ns of settling, at mid control. It is not in CI (2.1 us of ring, 150 to 170 CPU seconds a corner) and was run by hand at the three corners. Its summary agrees with vco_sweep to 0.05 MHz.
-
-| Figure | typ | slow_cold | fast_hot |
-|---|---|---|---|
-| Code 0 (MHz) | 447.97 | 448.30 | 429.75 |
-| Code 63 (MHz) | 327.05 | 297.50 | 342.68 |
-| Largest step inside 360 to 408 MHz (MHz) | 2.48 | 3.07 | 1.86 |
-| Smallest step inside 360 to 408 MHz (MHz) | 1.43 | 2.19 | 0.97 |
-| Monotonic over all 64 codes | 1 | 1 | 1 |
-| Code nearest 384 MHz | 28 | 22 | 29 |
-
-The steps alternate between a larger and a smaller value because bit 0 is a little more than half of bit 1.
-
-| Code | typ | slow_cold | fast_hot |
-|---:|---:|---:|---:|
-| 0 | 448.0 | 448.3 | 429.7 |
-| 1 | 444.9 | 444.7 | 427.7 |
-| 2 | 442.7 | 441.7 | 426.3 |
-| 3 | 439.8 | 438.2 | 424.2 |
-| 4 | 437.6 | 435.2 | 422.9 |
-| 5 | 434.7 | 431.8 | 420.9 |
-| 6 | 432.6 | 428.8 | 419.5 |
-| 7 | 429.8 | 425.5 | 417.6 |
-| 8 | 427.7 | 422.6 | 416.2 |
-| 9 | 424.9 | 419.3 | 414.3 |
-| 10 | 422.9 | 416.5 | 413.0 |
-| 11 | 420.2 | 413.3 | 411.1 |
-| 12 | 418.3 | 410.6 | 409.8 |
-| 13 | 415.6 | 407.5 | 407.9 |
-| 14 | 413.7 | 404.8 | 406.7 |
-| 15 | 411.1 | 401.8 | 404.8 |
-| 16 | 409.2 | 399.1 | 403.6 |
-| 17 | 406.7 | 396.1 | 401.8 |
-| 18 | 404.9 | 393.6 | 400.6 |
-| 19 | 402.4 | 390.6 | 398.8 |
-| 20 | 400.6 | 388.2 | 397.6 |
-| 21 | 398.2 | 385.3 | 395.8 |
-| 22 | 396.4 | 382.9 | 394.6 |
-| 23 | 394.1 | 380.1 | 392.9 |
-| 24 | 392.3 | 377.7 | 391.7 |
-| 25 | 390.0 | 375.0 | 390.0 |
-| 26 | 388.3 | 372.7 | 388.9 |
-| 27 | 386.1 | 370.0 | 387.2 |
-| 28 | 384.4 | 367.8 | 386.0 |
-| 29 | 382.2 | 365.2 | 384.4 |
-| 30 | 380.6 | 363.0 | 383.3 |
-| 31 | 378.4 | 360.4 | 381.6 |
-| 32 | 376.8 | 358.1 | 380.5 |
-| 33 | 374.7 | 355.6 | 378.9 |
-| 34 | 373.1 | 353.5 | 377.8 |
-| 35 | 371.1 | 351.1 | 376.2 |
-| 36 | 369.5 | 349.1 | 375.2 |
-| 37 | 367.5 | 346.7 | 373.6 |
-| 38 | 366.0 | 344.7 | 372.6 |
-| 39 | 364.0 | 342.3 | 371.0 |
-| 40 | 362.6 | 340.4 | 370.0 |
-| 41 | 360.6 | 338.1 | 368.5 |
-| 42 | 359.2 | 336.2 | 367.5 |
-| 43 | 357.2 | 334.0 | 366.0 |
-| 44 | 355.9 | 332.2 | 365.0 |
-| 45 | 354.0 | 330.0 | 363.5 |
-| 46 | 352.6 | 328.2 | 362.5 |
-| 47 | 350.7 | 326.1 | 361.1 |
-| 48 | 349.4 | 324.2 | 360.1 |
-| 49 | 347.6 | 322.1 | 358.6 |
-| 50 | 346.3 | 320.4 | 357.7 |
-| 51 | 344.5 | 318.4 | 356.3 |
-| 52 | 343.2 | 316.7 | 355.3 |
-| 53 | 341.4 | 314.7 | 353.9 |
-| 54 | 340.2 | 313.1 | 353.0 |
-| 55 | 338.4 | 311.1 | 351.6 |
-| 56 | 337.2 | 309.5 | 350.7 |
-| 57 | 335.5 | 307.6 | 349.3 |
-| 58 | 334.3 | 306.0 | 348.4 |
-| 59 | 332.6 | 304.2 | 347.1 |
-| 60 | 331.5 | 302.6 | 346.2 |
-| 61 | 329.8 | 300.8 | 344.9 |
-| 62 | 328.7 | 299.3 | 344.0 |
-| 63 | 327.0 | 297.5 | 342.7 |
-
-## Corner crossings
-
-The three locked corners pair cold with ss and high passives, and hot with ff and low passives, and the reference relies on that. Where the pairing breaks, the plan is lost (see the note on corner crossings).
-
-| Case | Code 0 (MHz) | Code 63 (MHz) | Run |
-|---|---|---|---|
-| ss, 1.7 V, 85 C, high passives | 356.6 | 246.2 | vco_codes at slow_cold, temp 85 |
-| ff, 1.9 V, -40 C, low passives | 584.3 | 448.3 | vco_codes at fast_hot, temp -40 |
-| tt, 1.8 V, -40 C | 512.7 | | hand-run deck at typ, temp -40 |
-| tt, 1.8 V, 85 C | 389.5 | | hand-run deck at typ, temp 85 |
-
-At ss and 85 C code 0 is 51 MHz short of 408 MHz, and at ff and -40 C code 63 is 88 MHz above 360 MHz. At tt the code-0 frequency moves by about -0.95 MHz per kelvin, so at a fixed band the vctrl range covers only about 19 K of drift either way after lock. A res_high_po reference that is flat in temperature would leave about +-12% of resistor spread in the ring, more than the 6-bit bank covers with 4 MHz steps (about +-8%). The fix is a ring current that follows the MIM unit, the switched-capacitor reference of the architecture plan, which needs the 32 MHz reference at the VCO.
+CPUTABLE
 
 ## Not run
 
-- Mismatch. The rows on the free-running residual are judged in the whole-circuit mc bench.
-- The other corner crossings (ff at 1.7 V, tt and ss transistors against low and high passives). The vco_sweep and vco_start benches were not run at the crossings.
-- Supply sensitivity, phase noise and the ring's noise figure for the model.
-- The VCO into the real isolation inverters. The benches load vco_p and vco_n with a copy of their input network.
+- Mismatch. The VCO rows run without it; the free-running residual after the search, which is what mismatch of the bank and the reference moves, is judged in the whole-circuit mc bench.
+- vco_drift at the supply crossings, and vco_start at any crossing. The drift row reads both temperatures at each corner's own supply.
+- The reference's supply sensitivity as a figure of its own. Across the crossings, code 0 moves by about 5% between 1.7 and 1.9 V at -40 C, which the band plan rows cover but which also sets how much supply noise reaches the ring.
+- vco_codes (all 64 codes after the reference has settled, about 2.8 us of simulation), which no row reads.
+- Phase noise of the ring and the reference's own noise for the model.
+- The whole circuit from reset with the new reference, apart from the lock_pins check below.

@@ -10,7 +10,7 @@ The loop amplifier was an lvt NMOS pair with split tails and a 250 kohm degenera
 
 ## Fix
 
-The pair became PMOS with tails from vdd (about 6.6 uA a side), with a symmetrical load of long NMOS mirrors and a PMOS mirror onto the held gate. Its output now swings from about 0.2 V to vdd - 0.2 V, which covers pbias from 0.8 V (ss, cold) to 1.4 V (ff, hot). The loop settles from a supply ramp in about 12 reference cycles with no overshoot.
+The pair became PMOS with tails from vdd, with a symmetrical load of long NMOS mirrors and a PMOS mirror onto the held gate. Its output now swings from about 0.2 V to vdd - 0.2 V, which covers pbias from 0.8 V (ss, cold) to 1.4 V (ff, hot). The tails and the degeneration were later changed again for start-up (see the note on the reference settling).
 
 ## Run
 

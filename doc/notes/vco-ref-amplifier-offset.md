@@ -10,8 +10,8 @@ The loop amplifier is heavily degenerated (about 4 uS from 11 uA tails), so any 
 
 ## Fix
 
-The NMOS mirrors went to l = 4 um, the tails to 6.6 uA, and the load was made symmetrical so that both NMOS mirror outputs sit one PMOS gate-source voltage below vdd (the PMOS mirror diode runs at the same density as the ring copy, so its voltage tracks pbias). The offset is now within 20 mV at typ, slow_cold and fast_hot.
+The NMOS mirrors went to l = 4 um and the load was made symmetrical, so that both NMOS mirror outputs sit one PMOS gate-source voltage below vdd: the PMOS mirror diode runs at the same current density as the ring copy, so its voltage tracks pbias. Smaller tails (2.2 uA a side, see the note on the reference settling) also shrink whatever imbalance is left. At balance cs now sits within 5 mV of vref (-1.6 mV at typ, -4.5 mV at slow_cold, +1.7 mV at fast_hot), under 1% of V_ref.
 
 ## Run
 
-A hand-run VCO deck with an ideal buffered 32 MHz clock, reading vref and cs at typ, slow_cold, fast_hot and their crossings.
+A hand-run VCO deck with an ideal buffered 32 MHz clock, reading vref and cs at typ, slow_cold, fast_hot and their crossings, and after the fix a hand-run deck of the reference with the 42-unit ring mirror into 0.9 V at the three corners.
