@@ -174,7 +174,6 @@ while k < n
   let tstart = tend
   let k = k + 1
 end
-let tscan = tstart
 
 * steps inside 360..408 MHz, monotonicity, code nearest 384 MHz
 let monotonic = 1

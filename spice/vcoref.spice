@@ -163,6 +163,20 @@ xpm pbias amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 
 xchp vdd pbias sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 xchn pbias vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
+* Reference-clock loss. Each ref_clk edge empties lost through one of the two
+* short series paths (rc with d3 just after a rise, d1 with rcd just after a
+* fall); without edges a weak PMOS charges it, and once lostb falls xoff pulls
+* pbias to vdd, so the ring runs on its floor current instead of whatever the
+* frozen sample left (with cs never sampled that was full current).
+xlost_chg lost vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlost_c lost vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xlost_ra lost rc lost_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlost_rb lost_a d3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlost_fa lost d1 lost_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlost_fb lost_b rcd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlost_inv lost lostb vdd vss vco_ref_inv
+xoff pbias lostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * cascode bias, wide-swing: a long diode over a PTAT sink
 xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xncas pcas ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

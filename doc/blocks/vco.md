@@ -34,7 +34,7 @@ vco_tune takes an NMOS input pair with vctrl on one gate and vmid (vdd/2 from a 
 
 ### Floor current
 
-A 186 kohm res_high_po from vdd to the rail gives the ring about 5 uA of its own. Without a reference clock the ring keeps running on it, slowly, instead of stopping (see Without a reference clock below).
+A 186 kohm res_high_po from vdd to the rail gives the ring about 5 uA of its own, so that it runs slowly rather than stops when the reference current is off (see Without a reference clock below).
 
 ### Band bank
 
@@ -148,9 +148,20 @@ slow_cold at -40 C and 1.7 V and fast_hot at 85 C and 1.9 V are the corners them
 
 The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n (two to release the reset, WAIT cycles, one to settle), and the whole-circuit benches release rst_n at 300 ns. With the slowest corner at 690 ns, the search must wait 16 cycles instead of 4, which puts the first window at 894 ns, more than six reference periods after the reference has settled everywhere. The search then ends at cycle 124 instead of 112, inside the lock budget's margin.
 
+### Whole circuit, lock with the band code on pins
+
+The lock_pins deck forces band code 27, the code nearest 384 MHz for the first cut. With this VCO code 27 runs near 402 MHz at typ, out of the fine range, and the run did not lock (period error 4.62%). A copy of the same deck with code 34, the code nearest 384 MHz at typ here, locked with a period error of 0.0034% and vctrl at 0.882 V (typ, schematic, 750 CPU seconds). That copy was run before the clock-loss detector was added, which does nothing while ref_clk runs.
+
 ## Without a reference clock
 
-NOCLOCK
+Without ref_clk the toggle and the sample and reset phases freeze, and cs keeps whatever it last held, which right after power-up is nothing at all. Left alone, the amplifier would then drive pbias to vss and the ring to its full mirror current: a first run with the sine absent from power-up ran the ring at 1.1 GHz with pbias at 0.01 V. So a clock-loss detector sits in vco_scl. Every ref_clk edge empties a 0.2 pF node through a short series pair, and without edges a weak PMOS charges it; once it passes an inverter's trip point, a PMOS pulls pbias to vdd. The ring then runs on its floor current alone.
+
+| Case (typ, hand-run copy of vco_start) | Ring | clk_out and pre_clk |
+|---|---|---|
+| Sine present, then removed at 800 ns | 389.0 MHz before; 17.5 MHz from 250 ns after the last edge on | toggle before; static after |
+| Sine absent from power-up | about 17.7 MHz from 700 ns on | static |
+
+At 18 MHz the ring's swing is too small for the level shifter, so clk_out does not toggle without a reference clock. When ref_clk returns, the detector clears within one period and the loop restarts from zero current, as at power-up.
 
 ## Size and cost
 
@@ -172,4 +183,4 @@ CPUTABLE
 - The reference's supply sensitivity as a figure of its own. Across the crossings, code 0 moves by about 5% between 1.7 and 1.9 V at -40 C, which the band plan rows cover but which also sets how much supply noise reaches the ring.
 - vco_codes (all 64 codes after the reference has settled, about 2.8 us of simulation), which no row reads.
 - Phase noise of the ring and the reference's own noise for the model.
-- The whole circuit from reset with the new reference, apart from the lock_pins check below.
+- The whole circuit from reset with the new reference (lock, mc, phase_step), and lock_pins at slow_cold and fast_hot.
