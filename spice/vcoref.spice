@@ -165,15 +165,11 @@ xchn pbias vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * Reference-clock loss. Each ref_clk edge empties lost through one of two
 * series pairs, rc with d7 just after a rise and d1 with rcdd just after a fall,
-* each on for about seven inverter delays. Without edges four long PMOS in series
-* (about 0.3 uA at ff and 85 C, under 0.1 uA at ss and -40 C) charge it, and once
-* lostb falls xoff pulls pbias to vdd, so the ring runs on its floor current
-* instead of whatever the frozen sample left (with cs never sampled that was
-* full current).
-xlost_c1 lost_1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlost_c2 lost_2 vss lost_1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlost_c3 lost_3 vss lost_2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlost_c4 lost vss lost_3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* each on for about seven inverter delays. Without edges a weak l = 20 um PMOS
+* charges it, and once lostb falls xoff pulls pbias to vdd, so the ring runs on
+* its floor current instead of whatever the frozen sample left (with cs never
+* sampled that was full current).
+xlost_chg lost vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlost_c lost vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xlost_ra lost rc lost_a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlost_rb lost_a d7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
