@@ -82,20 +82,22 @@ The extremes are the transistors against the opposite passives, which the vco_pa
 |---|---|---|---|
 | f(0) | at least 408 MHz | slow_cold with low passives | 413.8 MHz |
 | f(63) | at most 360 MHz | fast_hot with high passives | 355.5 MHz |
-| Largest step inside 360 to 408 MHz | at most 4 MHz | slow_cold, -40 C, 1.9 V | 3.61 MHz |
-| Kvco/f | 0.133 to 0.180 /V | fast_hot with high passives; slow_cold | 0.1416; 0.1787 /V |
+| Largest step inside 360 to 408 MHz | at most 4 MHz | slow_cold, -40 C, 1.9 V | 3.64 MHz |
+| Kvco | 40 to 80 MHz/V | fast_hot with high passives; slow_cold | 54.9; 68.6 MHz/V |
+| Kvco/f | 0.1329 to 0.1797 /V | fast_hot with high passives; slow_cold with low passives | 0.1430; 0.1785 /V |
+| Fine range from vdd/2 | at least 12 MHz each way | slow_cold, 85 C, 1.7 V (up) | 14.3 MHz |
 
-With high passives f(63)/f(0) is 0.645 to 0.678, and with low passives 0.696 to 0.727. Both ends hold with about 5 MHz to spare (1.4% of f(0) and 1.3% of f(63)), which is thin, and a stronger bank would buy room at the f(63) end at the cost of the step. The largest step inside 360 to 408 MHz is 3.61 MHz (slow_cold, -40 C, 1.9 V), under the 4 MHz that the band search's count quantum assumes, so the search's residual stays within the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
+With high passives f(63)/f(0) is 0.645 to 0.678, and with low passives 0.696 to 0.727. Both ends hold with about 5 MHz to spare (1.4% of f(0) and 1.3% of f(63)), which is thin, and a stronger bank would buy room at the f(63) end at the cost of the step. The largest step inside 360 to 408 MHz is 3.64 MHz (slow_cold, -40 C, 1.9 V), under the 4 MHz that the band search's count quantum assumes, so the search's residual stays within the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
 
 ### Ripple and Kvco/f
 
-The 32 MHz ripple on the ring mirror current is at most 0.0158% (fast_hot, -40 C, 1.9 V). At a current exponent near 0.8 around 384 MHz that is a peak deviation of about 49 kHz, a reference spur near -62 dBc, against -58 dBc in the plan's budget.
+The 32 MHz ripple on the ring mirror current is at most 0.0157% (fast_hot, -40 C, 1.9 V). At a current exponent near 0.8 around 384 MHz that is a peak deviation of about 48 kHz, a reference spur near -62 dBc, against -58 dBc in the plan's budget.
 
-Kvco/f at the code nearest 384 MHz is 0.1564/V at typ and stays between 0.1416 and 0.1787/V (-9.4% to +14.2% of typ) at every corner, crossing and passive swap that was run. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f).
+Kvco/f at the code nearest 384 MHz is 0.1563/V at typ and stays between 0.1430 and 0.1785/V (-8.5% to +14.2% of typ) at every corner, crossing and passive swap that was run. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f).
 
 ### Temperature drift
 
-V_ref rises about 0.18%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +3.3 MHz from -40 to 85 C at typ, +13.6 at slow_cold and -9.7 at fast_hot, against 14 MHz.
+V_ref rises about 0.18%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +3.3 MHz from -40 to 85 C at typ, +13.6 at slow_cold and -9.9 at fast_hot, against 14 MHz.
 
 ## Results
 
@@ -103,21 +105,21 @@ Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice
 
 ### Band plan, vco_sweep
 
-| Corner (transistors and passives), crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) | Up / down from vdd/2 (MHz) | Ripple (%) | Ring power (mW) |
+| Corner, crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) | Up / down from vdd/2 (MHz) | Ripple (%) | Ring power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 479.9 | 329.9 | 2.93 | 34 | 60.1 | 0.1564 | 15.1 / 21.0 | 0.0069 | 0.784 |
-| typ, -40 C, 1.7 V | 477.7 | 316.1 | 3.49 | 30 | 63.6 | 0.1659 | 15.9 / 22.3 | 0.0082 | 0.664 |
-| typ, -40 C, 1.9 V | 500.4 | 330.5 | 3.17 | 37 | 57.4 | 0.1499 | 14.9 / 19.6 | 0.0101 | 0.798 |
-| typ, 85 C, 1.7 V | 464.9 | 329.2 | 2.76 | 32 | 61.8 | 0.1610 | 15.4 / 21.7 | 0.0050 | 0.775 |
-| typ, 85 C, 1.9 V | 480.5 | 340.1 | 2.66 | 38 | 59.4 | 0.1548 | 14.8 / 20.8 | 0.0064 | 0.917 |
-| slow_cold | 487.4 | 301.4 | 3.32 | 28 | 68.7 | 0.1787 | 16.7 / 24.6 | 0.0044 | 0.701 |
-| slow_cold, -40 C, 1.9 V | 509.4 | 310.1 | 3.61 | 32 | 58.9 | 0.1532 | 15.1 / 20.2 | 0.0054 | 0.844 |
-| slow_cold, 85 C, 1.7 V | 487.1 | 324.3 | 2.82 | 34 | 57.6 | 0.1502 | 14.3 / 20.2 | 0.0031 | 0.826 |
-| slow_cold, 85 C, 1.9 V | 503.2 | 332.0 | 2.88 | 37 | 58.0 | 0.1507 | 14.4 / 20.4 | 0.0037 | 0.979 |
-| fast_hot | 448.3 | 339.7 | 2.28 | 33 | 62.3 | 0.1624 | 15.7 / 21.7 | 0.0094 | 0.869 |
-| fast_hot, -40 C, 1.7 V | 456.6 | 325.3 | 2.92 | 30 | 62.9 | 0.1637 | 15.9 / 21.8 | 0.0125 | 0.635 |
-| fast_hot, -40 C, 1.9 V | 476.4 | 341.1 | 2.79 | 38 | 58.3 | 0.1516 | 15.2 / 19.8 | 0.0158 | 0.761 |
-| fast_hot, 85 C, 1.7 V | 434.3 | 328.6 | 2.38 | 25 | 63.6 | 0.1653 | 15.9 / 22.2 | 0.0080 | 0.736 |
+| typ | 480.0 | 329.9 | 2.93 | 34 | 60.1 | 0.1563 | 15.1 / 20.9 | 0.0069 | 0.785 |
+| typ, -40 C, 1.7 V | 477.7 | 316.0 | 3.49 | 30 | 63.2 | 0.1647 | 15.5 / 22.4 | 0.0078 | 0.665 |
+| typ, -40 C, 1.9 V | 500.3 | 330.5 | 3.21 | 37 | 57.5 | 0.1500 | 14.9 / 19.6 | 0.0098 | 0.798 |
+| typ, 85 C, 1.7 V | 464.9 | 329.2 | 2.77 | 32 | 61.9 | 0.1612 | 15.4 / 21.7 | 0.0049 | 0.776 |
+| typ, 85 C, 1.9 V | 480.5 | 340.1 | 2.65 | 38 | 59.4 | 0.1548 | 14.9 / 20.8 | 0.0061 | 0.918 |
+| slow_cold | 487.4 | 301.4 | 3.38 | 28 | 68.6 | 0.1784 | 16.6 / 24.6 | 0.0045 | 0.703 |
+| slow_cold, -40 C, 1.9 V | 509.4 | 310.1 | 3.64 | 32 | 58.9 | 0.1532 | 15.1 / 20.2 | 0.0055 | 0.846 |
+| slow_cold, 85 C, 1.7 V | 487.0 | 324.3 | 2.82 | 34 | 57.7 | 0.1505 | 14.3 / 20.3 | 0.0032 | 0.827 |
+| slow_cold, 85 C, 1.9 V | 503.2 | 332.0 | 2.87 | 37 | 58.1 | 0.1509 | 14.5 / 20.4 | 0.0035 | 0.981 |
+| fast_hot | 448.2 | 339.7 | 2.34 | 33 | 62.5 | 0.1628 | 15.6 / 21.9 | 0.0095 | 0.871 |
+| fast_hot, -40 C, 1.7 V | 456.7 | 325.3 | 2.90 | 30 | 62.8 | 0.1635 | 15.9 / 21.7 | 0.0126 | 0.636 |
+| fast_hot, -40 C, 1.9 V | 476.3 | 341.1 | 2.80 | 38 | 58.2 | 0.1511 | 14.9 / 20.0 | 0.0157 | 0.763 |
+| fast_hot, 85 C, 1.7 V | 434.2 | 328.6 | 2.36 | 25 | 64.0 | 0.1665 | 16.0 / 22.4 | 0.0080 | 0.736 |
 
 slow_cold at -40 C and 1.7 V and fast_hot at 85 C and 1.9 V are the corners themselves. The ring power row is judged at typ only; the other corners are listed for the budget. The level shifter and drivers take another 0.19 mW at typ, and clk_out is high for 46 to 50% of the period over all runs.
 
@@ -125,26 +127,26 @@ slow_cold at -40 C and 1.7 V and fast_hot at 85 C and 1.9 V are the corners them
 
 | Transistors (corner) | Passives | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) |
 |---|---|---|---|---|---|---|---|
-| typ | low | 443.4 | 322.4 | 2.70 | 26 | 60.8 | 0.1585 |
-| typ | high | 517.7 | 334.1 | 2.99 | 40 | 59.3 | 0.1549 |
-| slow_cold | low | 413.8 | 288.2 | 3.09 | 11 | 68.5 | 0.1785 |
-| fast_hot | high | 524.4 | 355.5 | 2.64 | 48 | 54.4 | 0.1416 |
+| typ | low | 443.4 | 322.4 | 2.69 | 26 | 60.8 | 0.1585 |
+| typ | high | 517.8 | 334.1 | 3.01 | 40 | 59.4 | 0.1551 |
+| slow_cold | low | 413.8 | 288.1 | 3.07 | 11 | 68.5 | 0.1785 |
+| fast_hot | high | 524.4 | 355.5 | 2.63 | 48 | 54.9 | 0.1430 |
 
 ### Drift, vco_drift
 
 | Corner | Code | -40 C (MHz) | 85 C (MHz) | Drift (MHz) |
 |---|---|---|---|---|
-| typ | 34 | 382.5 | 385.9 | +3.3 |
+| typ | 34 | 382.5 | 385.8 | +3.3 |
 | slow_cold | 27 | 387.0 | 400.6 | +13.6 |
-| fast_hot | 38 | 385.2 | 375.5 | -9.7 |
+| fast_hot | 38 | 385.3 | 375.4 | -9.9 |
 
 ### Start-up, vco_start
 
 | Corner | Reference within 1% (ns from the ramp start) | Reference current (uA) | Kick release to tenth cycle (ns) | Kick pulse end to tenth cycle (ns) |
 |---|---|---|---|---|
-| typ | 595 | 6.81 | 30.5 | 23.3 |
-| slow_cold | 690 | 6.47 | 64.2 | 48.1 |
-| fast_hot | 563 | 7.01 | 34.9 | 25.8 |
+| typ | 595 | 6.81 | 30.5 | 23.4 |
+| slow_cold | 690 | 6.47 | 64.3 | 48.2 |
+| fast_hot | 563 | 7.01 | 35.0 | 25.8 |
 
 The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n (two to release the reset, WAIT cycles, one to settle), and the whole-circuit benches release rst_n at 300 ns. With the slowest corner at 690 ns, the search must wait 16 cycles instead of 4, which puts the first window at 894 ns, more than six reference periods after the reference has settled everywhere. The search then ends at cycle 124 instead of 112, inside the lock budget's margin.
 
@@ -172,9 +174,16 @@ At 18 MHz the ring's swing is too small for the level shifter, so clk_out does n
 | MIM instances | 23 |
 | MIM area (C_ref 346 um2, hold 1037 um2, bank about 260 um2, the rest 500 um2) | about 2100 um2 |
 
-The CPU time of each VCO bench at each corner, one thread, is below. The machine was shared with three other sign-off jobs while the runs were made, so these are the user times of separate runs of the same decks.
+The CPU seconds of each VCO bench at each corner, one thread, are below. They are user times from `signoff sim` of the final netlists on a machine shared with other jobs, so the wall times were longer.
 
-CPUTABLE
+| Bench | typ | slow_cold | fast_hot | Runs a sign-off makes |
+|---|---|---|---|---|
+| vco_sweep, per run (the corner and its four crossings) | 138 | 131 | 153 | 15 |
+| vco_passives (two swaps at typ, one elsewhere) | 291 | 124 | 173 | 3 |
+| vco_drift (two temperatures) | 94 | 143 | 136 | 3 |
+| vco_start (two runs) | 98 | 74 | 67 | 3 |
+
+That is about 3300 CPU seconds (55 CPU minutes) for the VCO rows in one sign-off, against about 400 for the first cut's two benches, and three quarters of it is the twelve crossing runs of vco_sweep. Each run spends about 80 CPU seconds on the reference's settling from the supply ramp before it reads anything.
 
 ## Not run
 

@@ -9,7 +9,7 @@ With the tuning current a vctrl-steered share of a copy of the reference current
 | 1 | PTAT and CTAT copies, about zero temperature coefficient | 0.105 | 0.139 (+32%) | | |
 | 2 | CTAT copy only (Vgs/R), input pair widened for headroom at vctrl = 0.55 V | 0.173 | 0.213 (+23%) | 0.215 (+24%) | 0.152 (-12%) |
 | 3 | CTAT copy less a PTAT sink (about 0.3 of it) | 0.154 | 0.176 (+14%) | 0.180 (+17%) | 0.137 (-11%) |
-| 4 | as 3 with a larger PTAT sink (about 0.4), final bank and reference | 0.1564 | 0.1787 (+14.2%) | 0.1785 (+14.1%) | 0.1416 (-9.5%) |
+| 4 | as 3 with a larger PTAT sink (about 0.4), final bank and reference | 0.1563 | 0.1784 (+14.1%) | 0.1785 (+14.2%) | 0.1430 (-8.5%) |
 
 Attempt 1 also had the smaller tuning tail (Kvco 45 MHz/V at typ), so its absolute values are lower.
 
@@ -19,7 +19,7 @@ The tuning cell fixes the share of ring current per volt, dI/I = k / (R_d * I_R)
 
 ## Fix
 
-The input tails now carry I_R = I_ctat - 0.4 * I_ptat, which is larger when the transistors are slow and cold, and so lowers the steered share there by about what the ring gains. Kvco/f now stays within +14.2% and -9.5% of typ at every corner, crossing and passive swap that was run. The margin at ss and -40 C is small, and the next step, if one is needed, is a ring whose frequency follows its current more closely (weaker keepers or a larger share of node capacitance in MIM).
+The input tails now carry I_R = I_ctat - 0.4 * I_ptat, which is larger when the transistors are slow and cold, and so lowers the steered share there by about what the ring gains. Kvco/f now stays within +14.2% and -8.5% of typ at every corner, crossing and passive swap that was run. The margin at ss and -40 C is small, and the next step, if one is needed, is a ring whose frequency follows its current more closely (weaker keepers or a larger share of node capacitance in MIM).
 
 ## Run
 
