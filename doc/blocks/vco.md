@@ -72,7 +72,7 @@ Two ways were open. Both are worked out below with the ring as built, and with t
 | Fixed MIM share of node capacitance for f(0) within +-8% | about 34% of each ring node | none |
 | Ring current for the same f(0) | at least +50% | as built |
 
-With unit C_ref and no fixed share, f(0) spreads about twice as far, and covering it would need a bank about 50% stronger and so steps near 5 MHz. With the fixed share the spread is held, but the ring, reference and tuning power at typ would rise from 0.78 mW to about 1.1 mW or more, the whole of the row's budget. The large plates hold the plan with margin on both ends at 0.78 mW, so we built those. The bank then spreads further than f(0), and in the same direction: where the passives are high, f(0) is 8% up and the bank is 28% stronger, so code 63 comes down by more than code 0 went up.
+With unit C_ref and no fixed share, f(0) spreads about twice as far, and covering it would need a bank about 50% stronger and so steps near 5 MHz. With the fixed share the spread is held, but the ring, reference and tuning power at typ would rise from 0.78 mW to about 1.1 mW or more, the whole of the row's budget. The large plates hold the plan at both ends, with about 5 MHz to spare, at 0.78 mW, so we built those. The bank then spreads further than f(0), and in the same direction: where the passives are high, f(0) is 8% up and the bank is 28% stronger, so code 63 comes down by more than code 0 went up.
 
 ### The plan, case by case
 
@@ -163,7 +163,7 @@ Without ref_clk the toggle and the sample and reset phases freeze, and cs keeps 
 | Sine present, then removed at 800 ns | 389.0 MHz before; 17.5 MHz from 250 ns after the last edge on | toggle before; static after |
 | Sine absent from power-up | about 17.7 MHz from 700 ns on | static |
 
-At 18 MHz the ring's swing is too small for the level shifter, so clk_out does not toggle without a reference clock. When ref_clk returns, the detector clears within one period and the loop restarts from zero current, as at power-up.
+At 18 MHz the ring's swing is too small for the level shifter, so clk_out does not toggle without a reference clock. When ref_clk returns, its first edges empty the node and the loop starts again from zero current; that case was not simulated.
 
 ## Size and cost
 
