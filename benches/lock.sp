@@ -6,7 +6,9 @@ nascent-clock lock from reset, band search included
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-.tran 20p 7.07u
+* largest time step
+.param tmax=20p
+.tran {tmax} 7.07u
 
 .control
 set filetype=binary

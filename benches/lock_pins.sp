@@ -6,7 +6,9 @@ nascent-clock lock with the band code on pins
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply)
-.tran 20p 3.75u
+* largest time step
+.param tmax=20p
+.tran {tmax} 3.75u
 
 .control
 set filetype=binary

@@ -6,7 +6,9 @@ nascent-clock band search with mismatch, residual, then lock and spur
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-.tran 20p 6.3u
+* largest time step
+.param tmax=20p
+.tran {tmax} 6.3u
 
 .control
 set filetype=binary

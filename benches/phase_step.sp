@@ -8,7 +8,9 @@ nascent-clock 50 ps reference phase step after a lock from reset
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-.tran 20p {run_cycles/32e6}
+* largest time step
+.param tmax=20p
+.tran {tmax} {run_cycles/32e6}
 
 .control
 set filetype=binary
