@@ -85,15 +85,18 @@ module bandsearch (
             window    <= 1'b0;
         end else if (run) begin
             case (state)
+                // A forced code waits too, so the loop never closes on an unsettled VCO reference.
                 WAIT:
-                    if (band_force) begin
-                        code <= band_in;
-                        if (open_loop) state <= HOLD;
-                        else           state <= CLOSED;
-                    end else if (cycle == WAIT_CYCLES - 1) begin
+                    if (cycle == WAIT_CYCLES - 1) begin
                         cycle <= '0;
-                        code  <= 6'b100000;
-                        state <= SETTLE;
+                        if (band_force) begin
+                            code <= band_in;
+                            if (open_loop) state <= HOLD;
+                            else           state <= CLOSED;
+                        end else begin
+                            code  <= 6'b100000;
+                            state <= SETTLE;
+                        end
                     end else
                         cycle <= cycle + 1'b1;
 

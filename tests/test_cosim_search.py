@@ -19,7 +19,7 @@ def product_models():
     return [card.replace("$ROOT/build/rtl/bandsearch.vvp", "./bandsearch.vvp") for card in cards]
 
 
-def search(tmp_path, fcode0, fstep):
+def search(tmp_path, fcode0, fstep, force=0, code_level=0):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     if not COMPILED.exists():
@@ -27,7 +27,8 @@ def search(tmp_path, fcode0, fstep):
     (tmp_path / "bandsearch.vvp").symlink_to(COMPILED)
     deck = (CASES / "cosim_search.cir").read_text()
     deck = deck.replace("*MODELS*", "\n".join(product_models()))
-    deck = deck.replace(".param fcode0=420e6 fstep=1.0e6", f".param fcode0={fcode0} fstep={fstep}")
+    deck = deck.replace(".param fcode0=420e6 fstep=1.0e6 force=0 code_level=0",
+                        f".param fcode0={fcode0} fstep={fstep} force={force} code_level={code_level}")
     (tmp_path / "search.cir").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "search.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     values = dict(re.findall(r"(?m)^(done_cycles|code) = (\S+)", done.stdout))
@@ -47,3 +48,10 @@ def test_search_ends_on_time_with_the_residual_inside_one_count(tmp_path, fcode0
     residual = fcode0 - fstep * code - 384e6
     assert END_CYCLE <= done_cycles < END_CYCLE + 1
     assert -4e6 <= residual <= 4e6
+
+
+@pytest.mark.parametrize("code_level, expected", [(0, 0), (1, 63)])
+def test_a_forced_code_closes_the_loop_after_the_wait(tmp_path, code_level, expected):
+    done_cycles, code = search(tmp_path, 420e6, 1.0e6, force=1, code_level=code_level)
+    assert 11 + 16 <= done_cycles < 11 + 16 + 1
+    assert code == expected

@@ -2,13 +2,13 @@ band search through d_cosim with a behavioural oscillator, for the logic and bri
 * The oscillator's frequency falls by fstep for each band code from fcode0 at code 0.
 * The test fills in the product's bridge and logic model cards where the marker stands.
 .param vdd=1.8
-.param fcode0=420e6 fstep=1.0e6
+.param fcode0=420e6 fstep=1.0e6 force=0 code_level=0
 Vdd vdd 0 {vdd}
 Vref ref 0 pulse(0 {vdd} 0 100p 100p 15.5n 31.25n)
 Vrst rst_n 0 pwl(0 0 300n 0 300.2n {vdd})
 Vopen open_loop 0 0
-Vforce band_force 0 0
-Vcode band_in 0 0
+Vforce band_force 0 {force*vdd}
+Vcode band_in 0 {code_level*vdd}
 Cphase phase 0 1
 Rphase phase 0 1e12
 Gphase 0 phase value={(fcode0 - fstep*(32*v(b5)+16*v(b4)+8*v(b3)+4*v(b2)+2*v(b1)+v(b0))/vdd)*1e-9*v(pre_en)/vdd}
