@@ -214,8 +214,9 @@ def step_figures(offsets_per_cycle, step_index, step_s, band=0.02, before_cycles
     offsets_per_cycle holds the output's mean timing in each reference cycle, and the
     reference moves by step_s at the start of cycle step_index. The response is read
     against the known step, never against its own tail, from the mean of the
-    before_cycles cycles before it, and those cycles must not drift by more than
-    drift_limit_s from one to another. settle_cycles counts the cycles from the step until
+    before_cycles cycles before it. Those cycles must not drift: the mean of their
+    second half may differ from that of their first half by drift_limit_s at most, which
+    lets a pattern that repeats every other cycle through but not a trend. settle_cycles counts the cycles from the step until
     the response stays within band of the step; where it is still outside within the run's
     final_cycles cycles, the figure is a lower bound and settled is 0. final_s is the
     output's shift over the last final_cycles cycles.
@@ -230,7 +231,8 @@ def step_figures(offsets_per_cycle, step_index, step_s, band=0.02, before_cycles
     if not np.all(np.isfinite(offsets[step_index - before_cycles:])):
         raise MeasurementError("the response has a cycle with no edges")
     quiet = offsets[step_index - before_cycles:step_index]
-    drift = float(np.ptp(quiet))
+    half = before_cycles // 2
+    drift = abs(float(np.mean(quiet[half:]) - np.mean(quiet[:half])))
     if drift > drift_limit_s:
         raise MeasurementError(f"the output drifted {drift * 1e12:.3g} ps over the {before_cycles} cycles "
                                f"before the step, more than {drift_limit_s * 1e12:.3g} ps")

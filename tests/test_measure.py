@@ -208,6 +208,14 @@ def test_a_step_on_a_drifting_lock_fails():
         measure.step_figures(offsets, 10, 50e-12)
 
 
+def test_a_step_on_a_lock_that_alternates_every_cycle_is_read():
+    offsets, _ = second_order(70, 10)
+    offsets = offsets + 0.2e-12 * (-1.0) ** np.arange(offsets.size)
+    figures = measure.step_figures(offsets, 10, 50e-12)
+    assert figures["drift_s"] < 1e-15
+    assert figures["final_s"] == pytest.approx(50e-12, abs=0.3e-12)
+
+
 def test_a_step_that_never_settles_is_flagged_as_a_lower_bound():
     offsets, _ = second_order(60, 10, zeta=0.05, natural_cycles=6.0)
     figures = measure.step_figures(offsets, 10, 50e-12)
