@@ -35,7 +35,7 @@ xbufk ik 0 0 vdd_bench vdd_bench kick sky130_fd_sc_hd__buf_1
 vctl vcs 0 pwl(0 0 {ramp} {vdd/2})
 xrctl vcs vctrl 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
-xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick ref_clk vco_p vco_n clk_out pre_clk vco
+xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick cp_en ref_clk vco_p vco_n clk_out pre_clk vco
 
 * sampling core as the vco_p and vco_n load, clocked, its output switch off
 xcore vdd_bench 0 vco_p vco_n ck ckb pulse vctrl sscore

@@ -36,7 +36,7 @@ vctl vcs_ramp 0 pwl(0 0 {ramp} {vdd/2})
 vtune vcs vcs_ramp 0
 xrctl vcs vctrl 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
-xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick ref_clk vco_p vco_n clk_out pre_clk vco
+xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick cp_en ref_clk vco_p vco_n clk_out pre_clk vco
 
 * sampling core as the vco_p and vco_n load, clocked, its output switch off
 xcore vdd_bench 0 vco_p vco_n ck ckb pulse vctrl sscore
@@ -76,29 +76,40 @@ xdiv_load clk_div 0 0 vdd_bench vdd_bench div_buf sky130_fd_sc_hd__buf_1
 .control
 set bad = 0
 
-* -40 C: band ends, then the code nearest 384 MHz from f = f0/(1 + u*code)
+* -40 C: band ends, then the code nearest 384 MHz from f = f0/(1 + u*code).
+* Each frequency is read over the whole number of ring cycles nearest one
+* reference period, over which the ring's movement within the period averages out.
 option temp=-40
 stop when time = 750n
 tran 20p 900n 0 50p
 meas tran vsupply find v(vdd) at=740n
 set vs = "$&vsupply"
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=720n
-meas tran tb when vd=0 rise=9 td=720n
-let f0 = 8/(tb - ta)/1e6
+meas tran ta when vd=0 rise=1 td=712n
+meas tran tb when vd=0 rise=9 td=712n
+let cycles = floor(8/(tb - ta)*31.25n + 0.5)
+let edges = cycles + 1
+meas tran tb when vd=0 rise=$&edges td=712n
+let f0 = cycles/(tb - ta)/1e6
+if tb > 750n
+  set bad = 1
+  echo "the code 0 window overran"
+end
 alter vb0 dc = $vs
 alter vb1 dc = $vs
 alter vb2 dc = $vs
 alter vb3 dc = $vs
 alter vb4 dc = $vs
 alter vb5 dc = $vs
-stop when time = 780n
+stop when time = 800n
 resume
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=756n
-meas tran tb when vd=0 rise=7 td=756n
-let f63 = 6/(tb - ta)/1e6
-if tb > 780n
+let cycles = floor(f0*1e6/1.5*31.25n + 0.5)
+let edges = cycles + 1
+meas tran ta when vd=0 rise=1 td=758n
+meas tran tb when vd=0 rise=$&edges td=758n
+let f63 = cycles/(tb - ta)/1e6
+if tb > 800n
   set bad = 1
   echo "the code 63 window overran"
 end
@@ -131,13 +142,13 @@ let level = bits[4]
 alter vb4 dc = $&level
 let level = bits[5]
 alter vb5 dc = $&level
-stop when time = 820n
+stop when time = 845n
 resume
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=788n
-meas tran tb when vd=0 rise=9 td=788n
-let f_cold = 8/(tb - ta)/1e6
-if tb > 820n
+meas tran ta when vd=0 rise=1 td=806n
+meas tran tb when vd=0 rise=13 td=806n
+let f_cold = 12/(tb - ta)/1e6
+if tb > 845n
   set bad = 1
   echo "the -40 C window overran"
 end
@@ -146,13 +157,13 @@ set f_colds = "$&f_cold"
 * 85 C: the same code from the start, read after the same settling
 delete all
 option temp=85
-stop when time = 780n
+stop when time = 790n
 tran 20p 900n 0 50p
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=750n
-meas tran tb when vd=0 rise=9 td=750n
-let f_hot = 8/(tb - ta)/1e6
-if tb > 780n
+meas tran ta when vd=0 rise=1 td=752n
+meas tran tb when vd=0 rise=13 td=752n
+let f_hot = 12/(tb - ta)/1e6
+if tb > 790n
   set bad = 1
   echo "the 85 C window overran"
 end

@@ -36,7 +36,7 @@ vctl vcs_ramp 0 pwl(0 0 {ramp} {vdd/2})
 vtune vcs vcs_ramp 0
 xrctl vcs vctrl 0 sky130_fd_pr__res_high_po w=0.69 l=20
 
-xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick ref_clk vco_p vco_n clk_out pre_clk vco
+xdut vdd 0 vctrl band0 band1 band2 band3 band4 band5 kick cp_en ref_clk vco_p vco_n clk_out pre_clk vco
 
 * sampling core as the vco_p and vco_n load, clocked, its output switch off
 xcore vdd_bench 0 vco_p vco_n ck ckb pulse vctrl sscore
@@ -92,11 +92,19 @@ meas tran vsupply find v(vdd) at=740n
 set vs = "$&vsupply"
 let vhalf = vsupply/2
 
+* Every frequency is read over the whole number of ring cycles nearest one
+* reference period. The sampling core's clocks and the reference's switching
+* move the ring edges within each period, and windows of a few cycles read
+* that as steps of up to 0.7 MHz between neighbouring codes.
+
 * band ends: code 0 is read at the end of the settling, then code 63
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=720n
-meas tran tb when vd=0 rise=9 td=720n
-let f0 = 8/(tb - ta)/1e6
+meas tran ta when vd=0 rise=1 td=712n
+meas tran tb when vd=0 rise=9 td=712n
+let cycles = floor(8/(tb - ta)*31.25n + 0.5)
+let edges = cycles + 1
+meas tran tb when vd=0 rise=$&edges td=712n
+let f0 = cycles/(tb - ta)/1e6
 if tb > 750n
   set bad_ends = 1
   echo "the code 0 window overran"
@@ -107,22 +115,24 @@ alter vb2 dc = $vs
 alter vb3 dc = $vs
 alter vb4 dc = $vs
 alter vb5 dc = $vs
-stop when time = 780n
+stop when time = 800n
 resume
 let vd = v(vco_p) - v(vco_n)
-meas tran ta when vd=0 rise=1 td=756n
-meas tran tb when vd=0 rise=7 td=756n
-let f63 = 6/(tb - ta)/1e6
-if tb > 780n
+let cycles = floor(f0*1e6/1.5*31.25n + 0.5)
+let edges = cycles + 1
+meas tran ta when vd=0 rise=1 td=758n
+meas tran tb when vd=0 rise=$&edges td=758n
+let f63 = cycles/(tb - ta)/1e6
+if tb > 800n
   set bad_ends = 1
   echo "the code 63 window overran"
 end
 
-* codes expected between 360 and 408 MHz, from f = f0/(1 + u*code), with three
-* more codes below and four above, because the bank is not exactly linear in 1/f
+* codes expected between 360 and 408 MHz, from f = f0/(1 + u*code), with two
+* more codes below and three above, because the bank is not exactly linear in 1/f
 let u = (f0/f63 - 1)/63
-let ca = floor((f0/408 - 1)/u) - 3
-let cb = ceil((f0/360 - 1)/u) + 4
+let ca = floor((f0/408 - 1)/u) - 2
+let cb = ceil((f0/360 - 1)/u) + 3
 if ca < 0
   let ca = 0
 end
@@ -131,7 +141,8 @@ if cb > 63
 end
 let n = cb - ca + 1
 let fc = vector(n)
-let tstart = 780n
+let tstart = 800n
+let fprev = f0/(1 + u*ca)
 let k = 0
 while k < n
   let code = ca + k
@@ -159,14 +170,17 @@ while k < n
   let b = rest - 2*floor(rest/2)
   let level = b*vsupply
   alter vb5 dc = $&level
-  let tend = tstart + 20n
+  let tend = tstart + 42n
   stop when time = $&tend
   resume
   let vd = v(vco_p) - v(vco_n)
-  let tw = tstart + 4n
+  let tw = tstart + 6n
+  let cycles = floor(fprev*1e6*31.25n + 0.5)
+  let edges = cycles + 1
   meas tran ta when vd=0 rise=1 td=$&tw
-  meas tran tb when vd=0 rise=5 td=$&tw
-  let fc[k] = 4/(tb - ta)/1e6
+  meas tran tb when vd=0 rise=$&edges td=$&tw
+  let fc[k] = cycles/(tb - ta)/1e6
+  let fprev = fc[k]
   if tb > tend
     set bad_range = 1
     echo "window $&k of the code range overran"
@@ -214,7 +228,7 @@ if fc[0] < 408 | fc[n-1] > 360
 end
 let code384 = ca + best
 
-* nearest code at vdd/2, vdd/2 - 0.3 and vdd/2 + 0.3, 30 ns each, and power at vdd/2
+* nearest code at vdd/2, vdd/2 - 0.3 and vdd/2 + 0.3, 45 ns each, and power at vdd/2
 let rest = code384
 let b = rest - 2*floor(rest/2)
 let rest = floor(rest/2)
@@ -248,14 +262,16 @@ let k = 0
 while k < 3
   let level = levels[k]
   alter vtune dc = $&level
-  let tend = tstart + 30n
+  let tend = tstart + 45n
   stop when time = $&tend
   resume
   let vd = v(vco_p) - v(vco_n)
   let tw = tstart + 8n
+  let cycles = floor(fc[best]*1e6*(1 + 0.16*level)*31.25n + 0.5)
+  let edges = cycles + 1
   meas tran ta when vd=0 rise=1 td=$&tw
-  meas tran tb when vd=0 rise=7 td=$&tw
-  let ft[k] = 6/(tb - ta)/1e6
+  meas tran tb when vd=0 rise=$&edges td=$&tw
+  let ft[k] = cycles/(tb - ta)/1e6
   if tb > tend
     set bad_tune = 1
     echo "window $&k of the tuning run overran"

@@ -78,6 +78,17 @@ def figures(output):
     return {name: found[name] for name in FIGURES}
 
 
+def readable(output):
+    """Those of FIGURES that a run printed as a number, for a run that lacks some."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", output):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            pass
+    return {name: found[name] for name in FIGURES if name in found}
+
+
 def run(folder, target, header_text, netlist_path):
     header_path = folder / f"header_{target}.spice"
     header_path.write_text(swapped_header(header_text, target))
@@ -86,23 +97,37 @@ def run(folder, target, header_text, netlist_path):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"vco_sweep_{target}.log").write_text(log)
+    problems = []
     if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", log):
-        raise BenchError(f"ngspice failed on {path.name}; see its log")
-    return figures(done.stdout)
+        problems.append(f"ngspice failed on {path.name}; see its log")
+    try:
+        found = figures(done.stdout)
+    except BenchError as error:
+        # The deck withholds a figure whose windows did not hold and says why.
+        # Print the rest, so that the rows that could be read are judged.
+        found = readable(done.stdout)
+        notes = sorted(set(re.findall(r"(?m)^(the .*|window .*)$", done.stdout)))
+        reason = f" ({'; '.join(notes)})" if notes else ""
+        problems.append(f"{target} passives: {error}{reason}")
+    return found, problems
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header_path, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    problems = []
     try:
         header_text = Path(header_path).read_text()
         for target in swaps(passives(header_text)):
-            for name, value in run(folder, target, header_text, netlist_path).items():
-                print(f"{target}_{name} = {value:.6g}")
+            found, failed = run(folder, target, header_text, netlist_path)
+            for name, value in found.items():
+                print(f"{target}_{name} = {value:.6g}", flush=True)
+            problems += failed
     except (BenchError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+        problems.append(str(error))
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if problems else 0
 
 
 if __name__ == "__main__":

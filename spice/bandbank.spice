@@ -21,41 +21,41 @@
 * The switch shorts the upper unit of a two-unit divider, and off leaves the
 * two in series. The middle node rides at half the ring swing and keeps a
 * DC path through the switch.
-xc0p_low b0p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
-xc0p_up node_p b0p sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xc0p_low b0p vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xc0p_up node_p b0p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.67
 xs0p node_p band0 b0p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc0n_low b0n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
-xc0n_up node_n b0n sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xc0n_low b0n vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
+xc0n_up node_n b0n sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.67
 xs0n node_n band0 b0n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1, one unit
-xc1p b1p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xc1p b1p vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xs1p node_p band1 b1p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xc1n b1n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15
+xc1n b1n vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xs1n node_n band1 b1n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 2, two units
-xc2p b2p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=2 m=2
+xc2p b2p vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=2 m=2
 xs2p node_p band2 b2p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
-xc2n b2n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=2 m=2
+xc2n b2n vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=2 m=2
 xs2n node_n band2 b2n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2
 
 * bit 3, four units
-xc3p b3p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=4 m=4
+xc3p b3p vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=4 m=4
 xs3p node_p band3 b3p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
-xc3n b3n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=4 m=4
+xc3n b3n vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=4 m=4
 xs3n node_n band3 b3n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4
 
 * bit 4, eight units
-xc4p b4p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=8 m=8
+xc4p b4p vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=8 m=8
 xs4p node_p band4 b4p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
-xc4n b4n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=8 m=8
+xc4n b4n vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=8 m=8
 xs4n node_n band4 b4n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=8 m=8
 
 * bit 5, sixteen units
-xc5p b5p vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=16 m=16
+xc5p b5p vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=16 m=16
 xs5p node_p band5 b5p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
-xc5n b5n vss sky130_fd_pr__cap_mim_m3_1 w=1.15 l=1.15 mult=16 m=16
+xc5n b5n vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 mult=16 m=16
 xs5n node_n band5 b5n vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=16 m=16
 
 .ends bandbank

@@ -7,7 +7,7 @@
 xrefbuf vdd vss ref_in ck ckb pulse ref_clk cp_en refbuf
 xsscore vdd vss vco_p vco_n ck ckb pulse vctrl sscore
 xlpf vdd vss vctrl preset lpf
-xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 kick ref_clk vco_p vco_n clk_out pre_clk vco
+xvco vdd vss vctrl band0 band1 band2 band3 band4 band5 kick cp_en ref_clk vco_p vco_n clk_out pre_clk vco
 xprescaler vdd vss pre_clk pre_en clk_div prescaler
 xdecap vdd vss decap
 

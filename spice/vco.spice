@@ -24,18 +24,18 @@ xkeep_p out_p out_n rail vss vco_keeper
 xkeep_n out_n out_p rail vss vco_keeper
 .ends vco_stage
 
-.subckt vco vdd vss vctrl band0 band1 band2 band3 band4 band5 kick ref_clk vco_p vco_n clk_out pre_clk
+.subckt vco vdd vss vctrl band0 band1 band2 band3 band4 band5 kick cp_en ref_clk vco_p vco_n clk_out pre_clk
 
 * reference
 xbias vdd vss vref ntail ptail nbias_r vco_bias
-xscl vdd vss ref_clk vref ntail ptail pbias pcas vco_scl
+xscl vdd vss ref_clk cp_en vref ntail ptail pbias pcas vco_scl
 
 * ring mirror, 42 units of the copy in the loop, cascoded like it
 * 286 uA at typ, of which the tuning cell takes back about 40 uA at mid control.
 * With the same cascode bias, mirror and copy see the same drain voltage, so the
 * ratio does not move with the rail.
-xmr ring_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=42 m=42
-xmrc rail pcas ring_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=42 m=42
+xmr ring_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=45 m=45
+xmrc rail pcas ring_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=45 m=45
 
 * tuning, sinks a vctrl-steered share of 13 units from the rail
 * vmid is vdd/2 from 2 x 186 k, the level the loop filter's preset holds vctrl at.

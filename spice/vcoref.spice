@@ -53,7 +53,7 @@ xpc dc dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 
 * vref, 0.61 V at typ; three PTAT units and 0.3 of a CTAT unit
 xvp vref db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
-xvc vref dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xvc vref dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.36 l=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xrv vref vss vss sky130_fd_pr__res_high_po w=0.35 l=66.7
 * 0.2 pF holds vref against the amplifier's gate kick at each sample
 xcv vref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -76,7 +76,7 @@ xrn nbias_r nbias_r vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28
 * toggle q, so the duty cycle of ref_clk does not enter the current. The end
 * voltage is sampled onto cs, and a continuous amplifier integrates cs - vref
 * onto the held gate pbias, so at balance its input does not move.
-.subckt vco_scl vdd vss ref_clk vref ntail ptail pbias pcas
+.subckt vco_scl vdd vss ref_clk cp_en vref ntail ptail pbias pcas
 * clock buffer, one minimum inverter on ref_clk
 xb1 ref_clk rb vdd vss vco_ref_inv
 xb2 rb rc vdd vss vco_ref_inv wn=0.84 wp=1.68
@@ -145,13 +145,26 @@ xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * 2.2 uA tails cap a bad early sample at about 40 mV of pbias a period, and the
 * 135 k gives 5.7 uS, near critical damping at typ. The l = 4 um NMOS mirrors
 * and the PMOS mirror at the copy's density keep the offset under 5 mV.
-xot1 amp_s1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xot2 amp_s2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xot1 amp_t1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xot2 amp_t2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xots1 amp_t1 cp_en amp_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xots2 amp_t2 cp_en amp_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slow tails, on for good
+xts1a amp_v1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1b amp_w1 ptail amp_v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1c amp_x1 ptail amp_w1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1d amp_s1 ptail amp_x1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2a amp_v2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2b amp_w2 ptail amp_v2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2c amp_x2 ptail amp_w2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2d amp_s2 ptail amp_x2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xro amp_s1 amp_s2 vss sky130_fd_pr__res_high_po w=0.35 l=145
 xo1 amp_d1 cs amp_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo2 amp_d2 vref amp_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn1 amp_d1 amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 amp_d2 amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcomp amp_d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xn1m pbias amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2m amp_e amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpe amp_e amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -197,13 +210,15 @@ xccas_sw pcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * corner. The output sinks from the rail, so vctrl up speeds the ring.
 .subckt vco_tune vdd vss vctrl vmid nbias_r pbias pcas rail
 * input pair, 78 k between the sources
-* w = 80 um puts the pair deep in weak inversion, so its sources stay above
-* 0.1 V at vctrl = 0.55 V, ss and -40 C.
+* w = 80 um puts the pair deep in weak inversion, so its sources stay near
+* 50 mV at vctrl = 0.55 V, ss and -40 C. A shorter pair loads vctrl less but
+* sits lower: at l = 0.35 um and l = 0.18 um the sources fall to 39 and 18 mV
+* there, and the tails leave saturation.
 xi1 t1 vctrl u1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xi2 t2 vmid u2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xit1 u1 nbias_r vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xit2 u2 nbias_r vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrdeg u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=83
+xrdeg u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=84
 
 * loads and their copies into the diodes
 xd1 t1 t1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -220,7 +235,7 @@ xrbot bot vss vss sky130_fd_pr__res_high_po w=0.35 l=17
 * although I_R and the reference current move apart with the passives.
 xo1 vdd w1 cst vss sky130_fd_pr__nfet_01v8_lvt w=91 l=0.5 ad=26.39 as=26.39 pd=182.6 ps=182.6
 xo2 rail w2 cst vss sky130_fd_pr__nfet_01v8_lvt w=91 l=0.5 ad=26.39 as=26.39 pd=182.6 ps=182.6
-xot cst ntune vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=13 m=13
+xot cst ntune vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=14 m=14
 xnt ntune ntune vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpt ntd pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xptc ntune pcas ntd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
