@@ -2,7 +2,7 @@
 
 .subckt bandbank vss node_p node_n band0 band1 band2 band3 band4 band5
 
-* Each bit is built from 1.15 x 1.15 um MIM units and 0.42 um lvt switches copied
+* Each bit is built from 1.26 x 1.26 um MIM units and 0.42 um lvt switches copied
 * with m=, so the binary ratios hold at every corner. One wide switch a bit
 * carries less perimeter per unit and made the upper bits 10% heavy. The
 * switch sits on the ring side with the MIM to vss, so an open bit leaves
@@ -17,10 +17,12 @@
 * independent units in parallel. These models do not read mf; a fixed-seed run
 * with mf=16 gave the same draw as mult=1.
 
-* bit 0, half a unit (about 1.6 fF a node)
-* The switch shorts the upper unit of a two-unit divider, and off leaves the
-* two in series. The middle node rides at half the ring swing and keeps a
-* DC path through the switch.
+* bit 0, half of bit 1
+* The switch shorts the upper capacitor of a divider, and off leaves the two
+* in series. The middle node rides at about half the ring swing and keeps a DC
+* path through the switch. The lower unit carries the switch junction in both
+* states, so an upper unit of equal size made bit 0 weigh 0.57 of bit 1; at
+* 1.26 x 1.67 um (about 1.3 units) it weighs 0.50.
 xc0p_low b0p vss sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26
 xc0p_up node_p b0p sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.67
 xs0p node_p band0 b0p vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

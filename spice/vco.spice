@@ -30,14 +30,14 @@ xkeep_n out_n out_p rail vss vco_keeper
 xbias vdd vss vref ntail ptail nbias_r vco_bias
 xscl vdd vss ref_clk cp_en vref ntail ptail pbias pcas vco_scl
 
-* ring mirror, 42 units of the copy in the loop, cascoded like it
-* 286 uA at typ, of which the tuning cell takes back about 40 uA at mid control.
+* ring mirror, 45 units of the copy in the loop, cascoded like it
+* About 310 uA at typ, of which the tuning cell takes back about 45 uA at mid control.
 * With the same cascode bias, mirror and copy see the same drain voltage, so the
 * ratio does not move with the rail.
 xmr ring_d pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=45 m=45
 xmrc rail pcas ring_d vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=45 m=45
 
-* tuning, sinks a vctrl-steered share of 13 units from the rail
+* tuning, sinks a vctrl-steered share of 14 units from the rail
 * vmid is vdd/2 from 2 x 186 k, the level the loop filter's preset holds vctrl at.
 xtune vdd vss vctrl vmid nbias_r pbias pcas rail vco_tune
 xrmid_hi vdd vmid vss sky130_fd_pr__res_high_po w=0.35 l=200

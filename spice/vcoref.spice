@@ -51,7 +51,7 @@ xm2 dc cg cs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=
 xrc cs vss vss sky130_fd_pr__res_high_po w=0.35 l=112
 xpc dc dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vref, 0.61 V at typ; three PTAT units and 0.3 of a CTAT unit
+* vref, about 0.62 V at typ; three PTAT units and 0.34 of a CTAT unit
 xvp vref db vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=3 m=3
 xvc vref dc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.36 l=1 ad=0.3944 as=0.3944 pd=3.3 ps=3.3
 xrv vref vss vss sky130_fd_pr__res_high_po w=0.35 l=66.7
@@ -127,7 +127,7 @@ xcas_b cb gb_drv k vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=
 
 * C_ref, 346 fF plates
 * Large plates spread only +13/-12% with the MIM corner, against +28/-24% for
-* the bank's 1.15 um unit. The reset switches are 0.84 um to clear 0.6 V in a
+* the bank's 1.26 um unit. The reset switches are 0.84 um to clear 0.6 V in a
 * few ns.
 xca ca vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 xcb cb vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
@@ -205,11 +205,11 @@ xccas_sw pcas_sw vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * tuning cell
 * The input pair splits I_R by (vctrl - vmid) / (R_d * I_R), a resistor ratio.
-* The diodes and the output pair copy that split onto a tail of 13 ring-mirror
+* The diodes and the output pair copy that split onto a tail of 14 ring-mirror
 * units, so the tuning current is a share of the ring current per volt at every
 * corner. The output sinks from the rail, so vctrl up speeds the ring.
 .subckt vco_tune vdd vss vctrl vmid nbias_r pbias pcas rail
-* input pair, 78 k between the sources
+* input pair, 82 k between the sources
 * w = 80 um puts the pair deep in weak inversion, so its sources stay near
 * 50 mV at vctrl = 0.55 V, ss and -40 C. A shorter pair loads vctrl less but
 * sits lower: at l = 0.35 um and l = 0.18 um the sources fall to 39 and 18 mV
@@ -218,7 +218,7 @@ xi1 t1 vctrl u1 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=16
 xi2 t2 vmid u2 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 xit1 u1 nbias_r vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xit2 u2 nbias_r vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xrdeg u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=84
+xrdeg u1 u2 vss sky130_fd_pr__res_high_po w=0.35 l=87
 
 * loads and their copies into the diodes
 xd1 t1 t1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -230,7 +230,7 @@ xw2 w2 w2 bot vss sky130_fd_pr__nfet_01v8_lvt w=7.7 l=0.5 ad=2.233 as=2.233 pd=1
 * bot at about 0.25 V gives the output tail its headroom
 xrbot bot vss vss sky130_fd_pr__res_high_po w=0.35 l=17
 
-* output pair on 13 ring-mirror units
+* output pair on 14 ring-mirror units
 * Diodes and outputs run at the same current density, so the split copies over
 * although I_R and the reference current move apart with the passives.
 xo1 vdd w1 cst vss sky130_fd_pr__nfet_01v8_lvt w=91 l=0.5 ad=26.39 as=26.39 pd=182.6 ps=182.6

@@ -2,13 +2,13 @@
 
 The VCO is a four-stage pseudo-differential ring of lvt inverters. All eight inverters run from one internal rail, fed by a cascoded PMOS mirror, so the ring settles at whatever rail voltage lets it draw that current (about 0.85 V at typ) and its frequency follows the current and the node capacitance. A cross-coupled keeper pair of half-size inverters sits on every stage and forces the two halves apart, and the crossover between the halves is at stage 1. A 6-bit MIM bank on the stage-3 pair sets the band.
 
-What is new in this version is where the ring current comes from. It is set by a switched-capacitor reference clocked by the 32 MHz reference, I = C_ref * V_ref * f_ref, so the free-running frequency follows a ratio of MIM capacitors and a bandgap-like voltage rather than a resistor. The fine tuning is a vctrl-steered share of a copy of the same current.
+The ring current is set by a switched-capacitor reference clocked by the 32 MHz reference, I = C_ref * V_ref * f_ref, so the free-running frequency follows a ratio of MIM capacitors and a bandgap-like voltage rather than a resistor. The reference loop runs fast through reset and the band search, and about two decades slower once the sampling loop closes (cp_en high). The fine tuning is a vctrl-steered share of a copy of the same current.
 
 ## How it works
 
 ### Switched-capacitor reference
 
-A copy of one ring-mirror unit (xcopy, the ring mirror has 42 of them) charges one of two 13 x 13 um MIM plates, ca or cb, for exactly one reference period each. A divide-by-2 toggle on the rising edge of the buffered ref_clk picks the plate, so each plate integrates from one rising edge to the next and the duty cycle of ref_clk does not enter the current. In the following period that plate is first sampled onto cs (while ref_clk is high) and then reset to vss (while it is low). The sample and reset windows open on copies of ref_clk delayed by four and eight inverters, so they start only after the toggle has settled.
+A copy of one ring-mirror unit (xcopy, the ring mirror has 45 of them) charges one of two 13 x 13 um MIM plates, ca or cb, for exactly one reference period each. A divide-by-2 toggle on the rising edge of the buffered ref_clk picks the plate, so each plate integrates from one rising edge to the next and the duty cycle of ref_clk does not enter the current. In the following period that plate is first sampled onto cs (while ref_clk is high) and then reset to vss (while it is low). The sample and reset windows open on copies of ref_clk delayed by four and eight inverters, so they start only after the toggle has settled.
 
 The copy is cascoded by the two steering devices themselves: the one that conducts has its gate at pcas_sw, the other at vdd. Because a saturated PMOS cannot conduct from one plate back into the other, the two plates are never shorted during the hand-over, and the copy's drain stays at the same voltage throughout the period.
 
@@ -18,19 +18,28 @@ A degenerated PMOS pair compares cs with vref and integrates the difference as a
 |---|---|
 | C_ref (each plate, 13 x 13 um) | 346 fF (303 fF low, 391 fF high) |
 | V_ref | 0.61 V (0.55 V at -40 C, 0.68 V at 85 C) |
-| Copy current, C_ref * V_ref * 32 MHz | 6.8 uA |
-| Ring mirror, 42 units | 286 uA |
-| Hold capacitance on pbias | 1.37 pF to vdd, 0.73 pF to vss, about 1.4 pF of gates |
+| Copy current, C_ref * V_ref * 32 MHz | about 6.9 uA |
+| Ring mirror, 45 units | about 310 uA |
+| Hold capacitance on pbias | 1.37 pF to vdd, 0.73 pF to vss, about 1.5 pF of gates |
 | Sample capacitor cs | 200 fF |
-| Loop amplifier | PMOS pair, 2.2 uA a side, 135 kohm between the sources |
+| Loop amplifier, cp_en low | PMOS pair, 2.2 uA a side, 135 kohm between the sources, Gm about 5.7 uS |
+| Loop amplifier, cp_en high | about 3 nA a side, Gm well under 0.1 uS |
+
+### Two speeds
+
+The reference loop measures the ring current over each reference period, so it also measures the length of each period. When the reference phase steps by 50 ps, one period is 50 ps long and the loop reads 0.16% too much current. However fast the loop, it ends by moving the ring phase by about 0.65 x 50 ps (the ring goes as about the 0.65th power of its current), because it holds the mean current to C_ref * V_ref * f_ref. With the fast loop that happens within a few reference periods, where the sampling loop cannot act, and the step is fed forward into the output. With the loop slowed by two decades it comes out over many microseconds, which the sampling loop tracks.
+
+So the amplifier's two 2.2 uA tails pass through PMOS switches that cp_en opens, and a stack of four 0.42 x 20 um devices on each side stays on. With cp_en high the tails fall to about 3 nA, the input pair goes deep into weak inversion, and Gm becomes 2nV_T/I_tail (about 30 Mohm) in series with the 135 kohm. Both tails switch together, so nothing reaches pbias differentially, and the degeneration carries no current at balance, so the balance point does not move.
+
+The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A 21 fF MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. It cut the frequency step at the switch-over from -0.98% to -0.007% at typ.
 
 ### V_ref
 
-vco_bias holds two small self-biased cores. One is a PTAT core of two lvt NMOS at 1:8 density in weak inversion with 35 kohm in the source of the wide one (about 2.2 uA). It has a zero-current state, so a start-up device (xsu) pulls its PMOS gate down while the diode node ga sits near vss, and turns off once ga passes the trip point of a weak inverter. The other is a CTAT core that sets Vgs(xm1)/R (about 4.4 uA); its resistor load leaves it no zero-current state. Copies of both currents flow into one resistor, so vref is a resistor ratio times a blend of Delta-Vgs and Vgs. The blend is about 85% PTAT, which gives vref a coefficient near +0.18%/K. The ring at a fixed current runs about 14% slower at 85 C than at -40 C, and its frequency goes only as about the 0.65th power of its current at code 0, so it needs that much.
+vco_bias holds two small self-biased cores. One is a PTAT core of two lvt NMOS at 1:8 density in weak inversion with 35 kohm in the source of the wide one (about 2.2 uA). It has a zero-current state, so a start-up device (xsu) pulls its PMOS gate down while the diode node ga sits near vss, and turns off once ga passes the trip point of a weak inverter. The other is a CTAT core that sets Vgs(xm1)/R (about 4.4 uA); its resistor load leaves it no zero-current state. Copies of both currents flow into one resistor, so vref is a resistor ratio times a blend of Delta-Vgs and Vgs. Three PTAT units and 0.34 of a CTAT unit make the blend about 83% PTAT, which gives vref a coefficient near +0.17%/K. The ring at a fixed current runs about 14% slower at 85 C than at -40 C, and its frequency goes only as about the 0.65th power of its current at code 0, so it needs that much.
 
 ### Fine tuning
 
-vco_tune takes an NMOS input pair with vctrl on one gate and vmid (vdd/2 from a 2 x 186 kohm divider) on the other. The pair has split tails of I_R/2 and 78 kohm between its sources, so it splits I_R by (vctrl - vmid) / (R_d * I_R), a ratio in which the resistor corner cancels. PMOS mirrors copy the two halves into two weak-inversion NMOS diodes, and an NMOS output pair on the same gates copies the split onto a tail of 13 ring-mirror units. The side that grows as vctrl falls sinks its current from the rail, so vctrl up speeds the ring. The tuning current is therefore a share of the reference current per volt, and the loop gain does not follow the resistor corner. I_R is the CTAT core's current less 0.4 of the PTAT current, which is larger where the ring is slow and cold and so takes back most of the higher current exponent that the ring has there (see the note on Kvco/f).
+vco_tune takes an NMOS input pair with vctrl on one gate and vmid (vdd/2 from a 2 x 186 kohm divider) on the other. The pair has split tails of I_R/2 and 82 kohm between its sources, so it splits I_R by (vctrl - vmid) / (R_d * I_R), a ratio in which the resistor corner cancels. PMOS mirrors copy the two halves into two weak-inversion NMOS diodes, and an NMOS output pair on the same gates copies the split onto a tail of 14 ring-mirror units. The side that grows as vctrl falls sinks its current from the rail, so vctrl up speeds the ring. The tuning current is therefore a share of the reference current per volt, and the loop gain does not follow the resistor corner. I_R is the CTAT core's current less 0.4 of the PTAT current, which is larger where the ring is slow and cold and so takes back most of the higher current exponent that the ring has there (see the note on Kvco/f).
 
 ### Floor current
 
@@ -38,7 +47,7 @@ A 186 kohm res_high_po from vdd to the rail gives the ring about 5 uA of its own
 
 ### Band bank
 
-The bank (bandbank) sits on the stage-3 pair and is binary, band0 being the LSB. Every bit is made of 1.15 x 1.15 um MIM units, each behind its own 0.42 um lvt switch (copied with m=), and bit k has 2^(k-1) units on each node for k from 1 to 5. Bit 0 is half a unit, made by a switch that shorts the upper unit of a two-unit divider. Stage 3 has 1.3 times the drive of the other stages.
+The bank (bandbank) sits on the stage-3 pair and is binary, band0 being the LSB. Every bit is made of 1.26 x 1.26 um MIM units, each behind its own 0.42 um lvt switch (copied with m=), and bit k has 2^(k-1) units on each node for k from 1 to 5. Bit 0 is half a bit 1, made by a switch that shorts the upper capacitor of a divider. On, the node sees the lower unit with the switch's channel and junction, like any other bit. Off, it sees the two capacitors in series, and because the lower one also carries the junction, two equal units leave bit 0 at 0.57 of bit 1. The upper capacitor is therefore 1.26 x 1.67 um, about 1.3 units. Stage 3 has 1.3 times the drive of the other stages.
 
 ### Outputs
 
@@ -52,6 +61,7 @@ vco_p and vco_n are the stage-2 nodes and swing from 0 V to the rail. The stage-
 | vctrl | in | fine control, vdd/2 +- 0.3 V, gates only |
 | band0 to band5 | in | band code from buf_1 outputs, band0 the LSB; 1 adds capacitance |
 | kick | in | high holds the ring stopped with stage 1 apart; the ring starts when it falls |
+| cp_en | in | the logic's loop close; high slows the reference loop by about two decades, low (reset, band search) keeps it fast |
 | ref_clk | in | 32 MHz reference from the reference buffer's small inverter; one minimum inverter of load |
 | vco_p, vco_n | out | stage-2 ring nodes, 0 V to the rail, for the sampler's isolation inverters |
 | clk_out | out | 384 MHz, full swing, sized for 100 fF |
@@ -169,27 +179,27 @@ At 18 MHz the ring's swing is too small for the level shifter, so clk_out does n
 
 | Item | Count |
 |---|---|
-| MOSFET instances (ring 32, mirror and outputs 13, bias 17, switched-capacitor loop 80, tuning 16, bank 12) | 170 |
+| MOSFET instances (ring 32, mirror and outputs 13, bias 17, switched-capacitor loop 90, tuning 16, bank 12) | 180 |
 | res_high_po | 10 |
-| MIM instances | 23 |
-| MIM area (C_ref 346 um2, hold 1037 um2, bank about 260 um2, the rest 500 um2) | about 2100 um2 |
+| MIM instances | 24 |
+| MIM area (C_ref 346 um2, hold 1037 um2, bank about 310 um2, the rest 510 um2) | about 2200 um2 |
 
-The CPU seconds of each VCO bench at each corner, one thread, are below. They are user times from `signoff sim` of the final netlists on a machine shared with other jobs, so the wall times were longer.
+The two-speed reference added ten devices (two tail switches and two stacks of four slow tails) and one 21 fF MIM. We did not find devices to remove in this revision. The slow tails' nodes move only at the reference rate, and the tail switches move once.
 
-| Bench | typ | slow_cold | fast_hot | Runs a sign-off makes |
-|---|---|---|---|---|
-| vco_sweep, per run (the corner and its four crossings) | 138 | 131 | 153 | 15 |
-| vco_passives (two swaps at typ, one elsewhere) | 291 | 124 | 173 | 3 |
-| vco_drift (two temperatures) | 94 | 143 | 136 | 3 |
-| vco_start (two runs) | 98 | 74 | 67 | 3 |
+The CPU seconds of each VCO bench, one thread, are below. They are user times from `signoff sim` of the final netlists on a machine shared with other jobs, about two and a half times slower per run than the machine of the earlier figures.
 
-That is about 3300 CPU seconds (55 CPU minutes) for the VCO rows in one sign-off, against about 400 for the first cut's two benches, and three quarters of it is the twelve crossing runs of vco_sweep. Each run spends about 80 CPU seconds on the reference's settling from the supply ramp before it reads anything.
+| Bench | typ | Runs a sign-off makes |
+|---|---|---|
+{CPU}
+
+Reading every frequency over a whole reference period made vco_sweep about 25% longer in simulated time. vco_ref_step makes four runs of 1.39 us each.
 
 ## Not run
 
-- Mismatch. The VCO rows run without it; the free-running residual after the search, which is what mismatch of the bank and the reference moves, is judged in the whole-circuit mc bench.
-- vco_drift at the supply crossings, and vco_start at any crossing. The drift row reads both temperatures at each corner's own supply.
-- The reference's supply sensitivity as a figure of its own. Across the crossings, code 0 moves by about 5% between 1.7 and 1.9 V at -40 C, which the band plan rows cover but which also sets how much supply noise reaches the ring.
-- vco_codes (all 64 codes after the reference has settled, about 2.8 us of simulation), which no row reads.
+- vco_sweep at slow_cold and fast_hot and at their crossings (ten runs), and vco_passives at typ (both swaps). The hand-run decks of the same sweep at slow_cold transistors with low passives and at fast_hot transistors with high passives agreed with the command bench, but the crossings of the corners with the locked passives were not run.
+- vco_ref_step at slow_cold and fast_hot.
+- Mismatch. The VCO rows run without it. The two-speed reference adds one hazard for mc: the amplifier's offset differs between the two speeds, so the reference current can creep by a fraction of a percent over some microseconds after the loop closes, which the sampling loop tracks.
+- vco_drift at the supply crossings, and vco_start at any crossing.
+- vco_codes (all 64 codes after the reference has settled), which no row reads.
 - Phase noise of the ring and the reference's own noise for the model.
-- The whole circuit from reset with the new reference (lock, mc, phase_step), and lock_pins at slow_cold and fast_hot.
+- The whole circuit (lock, lock_pins, mc, phase_step) with the two-speed reference.
