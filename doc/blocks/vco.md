@@ -23,13 +23,13 @@ A degenerated PMOS pair compares cs with vref and integrates the difference as a
 | Hold capacitance on pbias | 1.37 pF to vdd, 0.73 pF to vss, about 1.5 pF of gates |
 | Sample capacitor cs | 200 fF |
 | Loop amplifier, cp_en low | PMOS pair, 2.2 uA a side, 135 kohm between the sources, Gm about 5.7 uS |
-| Loop amplifier, cp_en high | about 3 nA a side, Gm well under 0.1 uS |
+| Loop amplifier, cp_en high | about 3 nA a side, Gm about 0.03 uS |
 
 ### Two speeds
 
 The reference loop measures the ring current over each reference period, so it also measures the length of each period. When the reference phase steps by 50 ps, one period is 50 ps long and the loop reads 0.16% too much current. However fast the loop, it ends by moving the ring phase by about 0.65 x 50 ps (the ring goes as about the 0.65th power of its current), because it holds the mean current to C_ref * V_ref * f_ref. With the fast loop that happens within a few reference periods, where the sampling loop cannot act, and the step is fed forward into the output. With the loop slowed by two decades it comes out over many microseconds, which the sampling loop tracks.
 
-So the amplifier's two 2.2 uA tails pass through PMOS switches that cp_en opens, and a stack of four 0.42 x 20 um devices on each side stays on. With cp_en high the tails fall to about 3 nA, the input pair goes deep into weak inversion, and Gm becomes 2nV_T/I_tail (about 30 Mohm) in series with the 135 kohm. Both tails switch together, so nothing reaches pbias differentially, and the degeneration carries no current at balance, so the balance point does not move.
+So the amplifier's two 2.2 uA tails pass through PMOS switches that cp_en opens, and a stack of four 0.42 x 20 um devices on each side stays on. With cp_en high the tails fall to about 3 nA, the input pair goes deep into weak inversion, and 1/Gm becomes about 2nV_T/I_tail, some 30 Mohm, against 175 kohm with the fast tails. Both tails switch together, so nothing reaches pbias differentially, and the degeneration carries no current at balance, so the balance point does not move.
 
 The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A 21 fF MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. It cut the frequency step at the switch-over from -0.98% to -0.007% at typ.
 
@@ -69,100 +69,95 @@ vco_p and vco_n are the stage-2 nodes and swing from 0 V to the rail. The stage-
 
 ## Frequency plan
 
-The ring current is 42 * C_ref * V_ref * f_ref less the tuning share, so at a fixed band code the frequency follows C_ref over the ring's node capacitance, which is mostly transistor gate. At code 0 the ring's frequency goes as about the 0.65th power of its current (ring fed an ideal current at typ: 373, 426 and 473 MHz at 180, 220 and 260 uA), so a change of C_ref moves f(0) by about 0.65 times as much. The bank's step near 384 MHz goes as f^2 * C_unit / (C_node * f(0)).
+The ring current is 45 * C_ref * V_ref * f_ref less the tuning share, so at a fixed band code the frequency follows C_ref over the ring's node capacitance, which is mostly transistor gate. At code 0 the ring's frequency goes as about the 0.65th power of its current, so a change of C_ref moves f(0) by about 0.65 times as much. With f = f(0) / (1 + u * code), the bank's mean step at a frequency f is f^2 * u / f(0), so it is largest at the top of the band (408 MHz) and where the bank is strong against a low f(0).
 
 ### Choice of C_ref
 
-Two ways were open. Both are worked out below with the ring as built, and with the kit's MIM corners: a 1.15 um bank unit is 3.38 fF at nom, -23.5% low and +28.4% high, and a 13 um plate is 346 fF, -12.3% low and +13.1% high.
-
-| | C_ref of bank units | C_ref of large plates (built) |
-|---|---|---|
-| f(0) against typ, passives low / high | -16% / +18% | -8% / +8% (measured -7.6% / +7.9%) |
-| Step near 384 MHz, passives low / high | steady (C_unit / C_ref fixed) | -17% / +19% by this arithmetic (largest step measured at typ -8% / +2%) |
-| Fixed MIM share of node capacitance for f(0) within +-8% | about 34% of each ring node | none |
-| Ring current for the same f(0) | at least +50% | as built |
-
-With unit C_ref and no fixed share, f(0) spreads about twice as far, and covering it would need a bank about 50% stronger and so steps near 5 MHz. With the fixed share the spread is held, but the ring, reference and tuning power at typ would rise from 0.78 mW to about 1.1 mW or more, the whole of the row's budget. The large plates hold the plan at both ends, with about 5 MHz to spare, at 0.78 mW, so we built those. The bank then spreads further than f(0), and in the same direction: where the passives are high, f(0) is 8% up and the bank is 28% stronger, so code 63 comes down by more than code 0 went up.
+Two ways were open: C_ref built of bank units, or large plates. With the kit's MIM corners, a 1.26 um bank unit moves about -23% and +28%, and a 13 um plate -12.3% and +13.1%. With unit C_ref, f(0) spreads about twice as far (-16% and +18% against typ) and the bank would need to be about 50% stronger, with steps near 5 MHz. A fixed MIM share of the ring node could hold that spread, but the ring power at typ would then reach the row's 1.1 mW. We built the large plates. The bank then spreads further than f(0), and in the same direction: where the passives are high, f(0) is about 8% up and the bank about 28% stronger, so code 63 comes down by more than code 0 went up.
 
 ### The plan, case by case
 
-The extremes are the transistors against the opposite passives, which the vco_passives command bench runs. Figures are from the schematic, vco_sweep and vco_passives, 50 ps maximum time step.
+The extremes are the transistors against the opposite passives, which the vco_passives command bench runs: slow_cold transistors with low passives have the lowest f(0), and fast_hot transistors with high passives the lowest f(63) relative to f(0). Every figure below is from the schematic, 50 ps maximum time step, each frequency read over one reference period.
 
-| Figure | Limit | Worst case | Value |
+| Figure | slow_cold, low passives | typ | fast_hot, high passives |
 |---|---|---|---|
-| f(0) | at least 408 MHz | slow_cold with low passives | 413.8 MHz |
-| f(63) | at most 360 MHz | fast_hot with high passives | 355.5 MHz |
-| Largest step inside 360 to 408 MHz | at most 4 MHz | slow_cold, -40 C, 1.9 V | 3.64 MHz |
-| Kvco | 40 to 80 MHz/V | fast_hot with high passives; slow_cold | 54.9; 68.6 MHz/V |
-| Kvco/f | 0.1329 to 0.1797 /V | fast_hot with high passives; slow_cold with low passives | 0.1430; 0.1785 /V |
-| Fine range from vdd/2 | at least 12 MHz each way | slow_cold, 85 C, 1.7 V (up) | 14.3 MHz |
+| f(0) (MHz) | 420.2 | not run | 534.0 |
+| f(63) (MHz) | 285.2 | not run | 349.2 |
+| Bank ratio f(0)/f(63) | 1.473 |  | 1.529 |
+| u = (f(0)/f(63) - 1)/63 | 0.00751 |  | 0.00840 |
+| Mean step at 408 MHz, 408^2 * u / f(0) (MHz) | 2.98 |  | 2.62 |
+| Largest step read inside 360 to 408 MHz (MHz) | 3.20 | not run | 2.59 |
 
-With high passives f(63)/f(0) is 0.645 to 0.678, and with low passives 0.696 to 0.727. Both ends hold with about 5 MHz to spare (1.4% of f(0) and 1.3% of f(63)), which is thin, and a stronger bank would buy room at the f(63) end at the cost of the step. The largest step inside 360 to 408 MHz is 3.64 MHz (slow_cold, -40 C, 1.9 V), under the 4 MHz that the band search's count quantum assumes, so the search's residual stays within the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
+f(0) spreads by a factor of 1.271 from the slow end to the fast end. To cover 408 MHz at the slow end and 360 MHz at the fast end, f(0)/f(63) at fast_hot with high passives must therefore be at least 408 x 1.271 / 360 = 1.440, and it is 1.529. Both ends now hold with more than 10 MHz to spare (f(0) 420.2 MHz against 408, f(63) 349.2 MHz against 360). The largest step read is within about 10% of the mean step at 408 MHz at each extreme, which is what is left of the bank's bit errors. It stays under the 4 MHz that the band search's count quantum assumes, so the search's residual after the last count is at most half a step, about 1.6 MHz, inside the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
 
 ### Ripple and Kvco/f
 
-The 32 MHz ripple on the ring mirror current is at most 0.0157% (fast_hot, -40 C, 1.9 V). At a current exponent near 0.8 around 384 MHz that is a peak deviation of about 48 kHz, a reference spur near -62 dBc, against -58 dBc in the plan's budget.
+The 32 MHz ripple on the ring mirror current is read in vco_sweep with cp_en low, where the loop is fast. It is at most 0.0078% in the runs above, against 0.02%. With cp_en high the amplifier's output current per volt of error is about 100 times smaller, so the ripple that it injects into pbias falls with it. The switching of the plates and the cascode drivers, the other source, does not change with cp_en. The slow mode's ripple was not read as a figure.
 
-Kvco/f at the code nearest 384 MHz is 0.1563/V at typ and stays between 0.1430 and 0.1785/V (-8.5% to +14.2% of typ) at every corner, crossing and passive swap that was run. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f).
+Kvco/f at the code nearest 384 MHz stays between 0.1520 and 0.1762/V in the runs above, against 0.1329 to 0.1797/V. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f). The degeneration of the tuning pair is 82 kohm, 5% more than before, so that slow_cold with low passives keeps about 2% of margin.
 
 ### Temperature drift
 
-V_ref rises about 0.18%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +3.3 MHz from -40 to 85 C at typ, +13.6 at slow_cold and -9.9 at fast_hot, against 14 MHz.
+V_ref rises about 0.17%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +13.3 MHz at slow_cold, -9.0 MHz at fast_hot, against 14 MHz.
+
+### Supply pushing
+
+Across the crossings at typ, -40 C, f(0) moves by not read MHz between 1.7 and 1.9 V. The ring draws its current from a cascoded mirror, so we expect most of this to come from the reference, whose PTAT core mirrors and copies into vref are not cascoded and work at different drain voltages. That was neither checked nor changed in this revision.
 
 ## Results
 
-Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. In a comparison at typ before the last resizing, a 50 ps step read frequencies about 0.25% low against a 20 ps step (438.0 against 439.1 MHz at code 0), the largest step 0.04 MHz low and Kvco 0.5% low, for about 60% of the CPU time.
+Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. cp_en is low in every bench but vco_ref_step.
 
 ### Band plan, vco_sweep
 
 | Corner, crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) | Up / down from vdd/2 (MHz) | Ripple (%) | Ring power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 480.0 | 329.9 | 2.93 | 34 | 60.1 | 0.1563 | 15.1 / 20.9 | 0.0069 | 0.785 |
-| typ, -40 C, 1.7 V | 477.7 | 316.0 | 3.49 | 30 | 63.2 | 0.1647 | 15.5 / 22.4 | 0.0078 | 0.665 |
-| typ, -40 C, 1.9 V | 500.3 | 330.5 | 3.21 | 37 | 57.5 | 0.1500 | 14.9 / 19.6 | 0.0098 | 0.798 |
-| typ, 85 C, 1.7 V | 464.9 | 329.2 | 2.77 | 32 | 61.9 | 0.1612 | 15.4 / 21.7 | 0.0049 | 0.776 |
-| typ, 85 C, 1.9 V | 480.5 | 340.1 | 2.65 | 38 | 59.4 | 0.1548 | 14.9 / 20.8 | 0.0061 | 0.918 |
-| slow_cold | 487.4 | 301.4 | 3.38 | 28 | 68.6 | 0.1784 | 16.6 / 24.6 | 0.0045 | 0.703 |
-| slow_cold, -40 C, 1.9 V | 509.4 | 310.1 | 3.64 | 32 | 58.9 | 0.1532 | 15.1 / 20.2 | 0.0055 | 0.846 |
-| slow_cold, 85 C, 1.7 V | 487.0 | 324.3 | 2.82 | 34 | 57.7 | 0.1505 | 14.3 / 20.3 | 0.0032 | 0.827 |
-| slow_cold, 85 C, 1.9 V | 503.2 | 332.0 | 2.87 | 37 | 58.1 | 0.1509 | 14.5 / 20.4 | 0.0035 | 0.981 |
-| fast_hot | 448.2 | 339.7 | 2.34 | 33 | 62.5 | 0.1628 | 15.6 / 21.9 | 0.0095 | 0.871 |
-| fast_hot, -40 C, 1.7 V | 456.7 | 325.3 | 2.90 | 30 | 62.8 | 0.1635 | 15.9 / 21.7 | 0.0126 | 0.636 |
-| fast_hot, -40 C, 1.9 V | 476.3 | 341.1 | 2.80 | 38 | 58.2 | 0.1511 | 14.9 / 20.0 | 0.0157 | 0.763 |
-| fast_hot, 85 C, 1.7 V | 434.2 | 328.6 | 2.36 | 25 | 64.0 | 0.1665 | 16.0 / 22.4 | 0.0080 | 0.736 |
+| typ | not finished | | | | | | | | |
+| typ, -40 C, 1.7 V | 484.0 | 310.2 | 3.42 | 29 | 62.8 | 0.1634 | 15.8 / 21.9 | 0.0078 | 0.713 |
+| typ, -40 C, 1.9 V | not finished | | | | | | | | |
+| typ, 85 C, 1.7 V | not finished | | | | | | | | |
+| typ, 85 C, 1.9 V | not finished | | | | | | | | |
 
-slow_cold at -40 C and 1.7 V and fast_hot at 85 C and 1.9 V are the corners themselves. The ring power row is judged at typ only; the other corners are listed for the budget. The level shifter and drivers take another 0.19 mW at typ, and clk_out is high for 46 to 50% of the period over all runs.
+The ring power row is judged at typ only. vco_sweep at slow_cold and fast_hot and their crossings were not run for this revision (see Not run).
 
 ### Band plan with the passives swapped, vco_passives
 
 | Transistors (corner) | Passives | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) |
 |---|---|---|---|---|---|---|---|
-| typ | low | 443.4 | 322.4 | 2.69 | 26 | 60.8 | 0.1585 |
-| typ | high | 517.8 | 334.1 | 3.01 | 40 | 59.4 | 0.1551 |
-| slow_cold | low | 413.8 | 288.1 | 3.07 | 11 | 68.5 | 0.1785 |
-| fast_hot | high | 524.4 | 355.5 | 2.63 | 48 | 54.9 | 0.1430 |
+| slow_cold | low | 420.2 | 285.2 | 3.20 | 12 | 67.7 | 0.1762 |
+| fast_hot | high | 534.0 | 349.2 | 2.59 | 46 | 58.4 | 0.1520 |
 
 ### Drift, vco_drift
 
 | Corner | Code | -40 C (MHz) | 85 C (MHz) | Drift (MHz) |
 |---|---|---|---|---|
-| typ | 34 | 382.5 | 385.8 | +3.3 |
-| slow_cold | 27 | 387.0 | 400.6 | +13.6 |
-| fast_hot | 38 | 385.3 | 375.4 | -9.9 |
+| typ | not run | not run | not run | not run |
+| slow_cold | 28 | 383.8 | 397.1 | +13.3 |
+| fast_hot | 37 | 384.2 | 375.2 | -9.0 |
 
 ### Start-up, vco_start
 
 | Corner | Reference within 1% (ns from the ramp start) | Reference current (uA) | Kick release to tenth cycle (ns) | Kick pulse end to tenth cycle (ns) |
 |---|---|---|---|---|
-| typ | 595 | 6.81 | 30.5 | 23.4 |
-| slow_cold | 690 | 6.47 | 64.3 | 48.2 |
-| fast_hot | 563 | 7.01 | 35.0 | 25.8 |
+| typ | not run | not run | not run | not run |
+| slow_cold | not run | not run | not run | not run |
+| fast_hot | not run | not run | not run | not run |
 
-The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n (two to release the reset, WAIT cycles, one to settle), and the whole-circuit benches release rst_n at 300 ns. With the slowest corner at 690 ns, the search must wait 16 cycles instead of 4, which puts the first window at 894 ns, more than six reference periods after the reference has settled everywhere. The search then ends at cycle 124 instead of 112, inside the lock budget's margin.
+The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
+
+### Reference phase step, vco_ref_step
+
+The deck holds vctrl at vdd/2 and band code 32, and clocks the sampling core from an unstepped copy of the reference, so that only the VCO's ref_clk steps. cp_en rises at 720 ns, and the reference phase steps by 50 ps at 882 ns. Each run is compared with a twin without the step, 16 reference periods later.
+
+| Case (typ) | Ring phase 16 periods after the step (ps) |
+|---|---|
+| not run | |
+
+The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the reference loop must pass on however fast it is. The deck withholds the closed-loop figure when the open-loop one is outside 20 to 45 ps. The frequency step at the switch to the slow loop, closed against open in the window before the phase step, is not read% at typ.
 
 ### Whole circuit, lock with the band code on pins
 
-The lock_pins deck forces band code 27, the code nearest 384 MHz for the first cut. With this VCO code 27 runs near 402 MHz at typ, out of the fine range, and the run did not lock (period error 4.62%). A copy of the same deck with code 34, the code nearest 384 MHz at typ here, locked with a period error of 0.0034% and vctrl at 0.882 V (typ, schematic, 750 CPU seconds). That copy was run before the clock-loss detector was added, which does nothing while ref_clk runs.
+The lock_pins deck forces band code 34, the code nearest 384 MHz at typ before this revision. The code nearest 384 MHz at typ is now not read. In a hand run of vco_sweep at typ with every swept code printed, code 34 ran at 381.8 MHz, 2.2 MHz below 384 MHz and well inside the fine range, so the deck should still lock, with vctrl about 35 mV higher. The whole circuit was not run for this revision.
 
 ## Without a reference clock
 
@@ -190,7 +185,12 @@ The CPU seconds of each VCO bench, one thread, are below. They are user times fr
 
 | Bench | typ | Runs a sign-off makes |
 |---|---|---|
-{CPU}
+| vco_sweep (the corner and its four crossings), per run | not run | |
+| vco_ref_step (four runs) | not run | |
+| vco_drift (two temperatures) | not run | |
+| vco_start (two runs) | not run | |
+| vco_passives, slow_cold (one swap) | 598 | 1 |
+| vco_passives, fast_hot (one swap) | 565 | 1 |
 
 Reading every frequency over a whole reference period made vco_sweep about 25% longer in simulated time. vco_ref_step makes four runs of 1.39 us each.
 
