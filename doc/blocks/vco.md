@@ -31,7 +31,7 @@ The reference loop measures the ring current over each reference period, so it a
 
 So the amplifier's two 2.2 uA tails pass through PMOS switches that cp_en opens, and a stack of four 0.42 x 20 um devices on each side stays on. With cp_en high the tails fall to about 3 nA, the input pair goes deep into weak inversion, and 1/Gm becomes about 2nV_T/I_tail, some 30 Mohm, against 175 kohm with the fast tails. Both tails switch together, so nothing reaches pbias differentially, and the degeneration carries no current at balance, so the balance point does not move.
 
-The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A 21 fF MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. It cut the frequency step at the switch-over from -0.98% to -0.007% at typ.
+The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A 21 fF MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. It cut the frequency step at the switch-over from -0.98% to +0.02% at typ.
 
 ### V_ref
 
@@ -81,28 +81,28 @@ The extremes are the transistors against the opposite passives, which the vco_pa
 
 | Figure | slow_cold, low passives | typ | fast_hot, high passives |
 |---|---|---|---|
-| f(0) (MHz) | 420.2 | not run | 534.0 |
-| f(63) (MHz) | 285.2 | not run | 349.2 |
-| Bank ratio f(0)/f(63) | 1.473 |  | 1.529 |
-| u = (f(0)/f(63) - 1)/63 | 0.00751 |  | 0.00840 |
-| Mean step at 408 MHz, 408^2 * u / f(0) (MHz) | 2.98 |  | 2.62 |
-| Largest step read inside 360 to 408 MHz (MHz) | 3.20 | not run | 2.59 |
+| f(0) (MHz) | 420.2 | 487.4 | 534.0 |
+| f(63) (MHz) | 285.2 | 323.6 | 349.2 |
+| Bank ratio f(0)/f(63) | 1.473 | 1.506 | 1.529 |
+| u = (f(0)/f(63) - 1)/63 | 0.00751 | 0.00803 | 0.00840 |
+| Mean step at 408 MHz, 408^2 * u / f(0) (MHz) | 2.98 | 2.74 | 2.62 |
+| Largest step read inside 360 to 408 MHz (MHz) | 3.20 | 3.03 | 2.59 |
 
 f(0) spreads by a factor of 1.271 from the slow end to the fast end. To cover 408 MHz at the slow end and 360 MHz at the fast end, f(0)/f(63) at fast_hot with high passives must therefore be at least 408 x 1.271 / 360 = 1.440, and it is 1.529. Both ends now hold with more than 10 MHz to spare (f(0) 420.2 MHz against 408, f(63) 349.2 MHz against 360). The largest step read is within about 10% of the mean step at 408 MHz at each extreme, which is what is left of the bank's bit errors. It stays under the 4 MHz that the band search's count quantum assumes, so the search's residual after the last count is at most half a step, about 1.6 MHz, inside the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
 
 ### Ripple and Kvco/f
 
-The 32 MHz ripple on the ring mirror current is read in vco_sweep with cp_en low, where the loop is fast. It is at most 0.0078% in the runs above, against 0.02%. With cp_en high the amplifier's output current per volt of error is about 100 times smaller, so the ripple that it injects into pbias falls with it. The switching of the plates and the cascode drivers, the other source, does not change with cp_en. The slow mode's ripple was not read as a figure.
+The 32 MHz ripple on the ring mirror current is read in vco_sweep with cp_en low, where the loop is fast. It is at most 0.0081% in the runs above, against 0.02%. With cp_en high the amplifier's output current per volt of error is about 100 times smaller, so the ripple that it injects into pbias falls with it. The switching of the plates and the cascode drivers, the other source, does not change with cp_en. The slow mode's ripple was not read as a figure.
 
-Kvco/f at the code nearest 384 MHz stays between 0.1520 and 0.1762/V in the runs above, against 0.1329 to 0.1797/V. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f). The degeneration of the tuning pair is 82 kohm, 5% more than before, so that slow_cold with low passives keeps about 2% of margin.
+Kvco/f at the code nearest 384 MHz stays between 0.1481 and 0.1762/V in the runs above, against 0.1329 to 0.1797/V. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f). The degeneration of the tuning pair is 82 kohm, 5% more than before, so that slow_cold with low passives keeps about 2% of margin.
 
 ### Temperature drift
 
-V_ref rises about 0.17%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +13.3 MHz at slow_cold, -9.0 MHz at fast_hot, against 14 MHz.
+V_ref rises about 0.17%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +4.2 MHz at typ, +13.3 MHz at slow_cold, -9.0 MHz at fast_hot, against 14 MHz.
 
 ### Supply pushing
 
-Across the crossings at typ, -40 C, f(0) moves by not read MHz between 1.7 and 1.9 V. The ring draws its current from a cascoded mirror, so we expect most of this to come from the reference, whose PTAT core mirrors and copies into vref are not cascoded and work at different drain voltages. That was neither checked nor changed in this revision.
+Across the crossings at typ, -40 C, f(0) moves by 22.7 (484.0 to 506.7) MHz between 1.7 and 1.9 V. The ring draws its current from a cascoded mirror, so we expect most of this to come from the reference, whose PTAT core mirrors and copies into vref are not cascoded and work at different drain voltages. That was neither checked nor changed in this revision.
 
 ## Results
 
@@ -112,11 +112,11 @@ Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice
 
 | Corner, crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) | Up / down from vdd/2 (MHz) | Ripple (%) | Ring power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | not finished | | | | | | | | |
+| typ | 487.4 | 323.6 | 3.03 | 33 | 60.6 | 0.1579 | 15.9 / 20.5 | 0.0071 | 0.841 |
 | typ, -40 C, 1.7 V | 484.0 | 310.2 | 3.42 | 29 | 62.8 | 0.1634 | 15.8 / 21.9 | 0.0078 | 0.713 |
-| typ, -40 C, 1.9 V | not finished | | | | | | | | |
-| typ, 85 C, 1.7 V | not finished | | | | | | | | |
-| typ, 85 C, 1.9 V | not finished | | | | | | | | |
+| typ, -40 C, 1.9 V | 506.7 | 323.8 | 3.29 | 35 | 56.9 | 0.1481 | 14.8 / 19.4 | 0.0081 | 0.855 |
+| typ, 85 C, 1.7 V | 472.1 | 323.8 | 2.83 | 31 | 61.7 | 0.1604 | 15.8 / 21.2 | 0.0048 | 0.830 |
+| typ, 85 C, 1.9 V | 487.8 | 334.3 | 2.68 | 36 | 60.5 | 0.1571 | 15.7 / 20.6 | 0.0056 | 0.982 |
 
 The ring power row is judged at typ only. vco_sweep at slow_cold and fast_hot and their crossings were not run for this revision (see Not run).
 
@@ -131,7 +131,7 @@ The ring power row is judged at typ only. vco_sweep at slow_cold and fast_hot an
 
 | Corner | Code | -40 C (MHz) | 85 C (MHz) | Drift (MHz) |
 |---|---|---|---|---|
-| typ | not run | not run | not run | not run |
+| typ | 32 | 383.5 | 387.7 | +4.2 |
 | slow_cold | 28 | 383.8 | 397.1 | +13.3 |
 | fast_hot | 37 | 384.2 | 375.2 | -9.0 |
 
@@ -139,25 +139,26 @@ The ring power row is judged at typ only. vco_sweep at slow_cold and fast_hot an
 
 | Corner | Reference within 1% (ns from the ramp start) | Reference current (uA) | Kick release to tenth cycle (ns) | Kick pulse end to tenth cycle (ns) |
 |---|---|---|---|---|
-| typ | not run | not run | not run | not run |
-| slow_cold | not run | not run | not run | not run |
+| typ | 564 | 6.92 | 26.4 | 22.2 |
+| slow_cold | 690 | 6.60 | 66.8 | 50.8 |
 | fast_hot | not run | not run | not run | not run |
 
 The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
 
 ### Reference phase step, vco_ref_step
 
-The deck holds vctrl at vdd/2 and band code 32, and clocks the sampling core from an unstepped copy of the reference, so that only the VCO's ref_clk steps. cp_en rises at 720 ns, and the reference phase steps by 50 ps at 882 ns. Each run is compared with a twin without the step, 16 reference periods later.
+The deck holds vctrl at vdd/2 and band code 32, and clocks the sampling core from an unstepped copy of the reference, so that only the VCO's ref_clk steps. cp_en rises at 720 ns, and the reference phase steps by 50 ps at 882 ns. Each run is compared with a twin without the step, 16 reference periods later, to the nearest picosecond (the resolution of the deck's crossing times).
 
 | Case (typ) | Ring phase 16 periods after the step (ps) |
 |---|---|
-| not run | |
+| Loop open (cp_en low), fast reference | 36.0 |
+| Loop closed (cp_en high), slow reference | -2.0 |
 
-The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the reference loop must pass on however fast it is. The deck withholds the closed-loop figure when the open-loop one is outside 20 to 45 ps. The frequency step at the switch to the slow loop, closed against open in the window before the phase step, is not read% at typ.
+The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the reference loop must pass on however fast it is. The deck withholds the closed-loop figure when the open-loop one is outside 20 to 45 ps. The frequency step at the switch to the slow loop, closed against open in the window before the phase step, is +0.023% at typ.
 
 ### Whole circuit, lock with the band code on pins
 
-The lock_pins deck forces band code 34, the code nearest 384 MHz at typ before this revision. The code nearest 384 MHz at typ is now not read. In a hand run of vco_sweep at typ with every swept code printed, code 34 ran at 381.8 MHz, 2.2 MHz below 384 MHz and well inside the fine range, so the deck should still lock, with vctrl about 35 mV higher. The whole circuit was not run for this revision.
+The lock_pins deck forces band code 34, the code nearest 384 MHz at typ before this revision. The code nearest 384 MHz at typ is now 33. In a hand run of vco_sweep at typ with every swept code printed, code 34 ran at 381.8 MHz, 2.2 MHz below 384 MHz and well inside the fine range, so the deck should still lock, with vctrl about 35 mV higher. The whole circuit was not run for this revision.
 
 ## Without a reference clock
 
@@ -181,18 +182,18 @@ At 18 MHz the ring's swing is too small for the level shifter, so clk_out does n
 
 The two-speed reference added ten devices (two tail switches and two stacks of four slow tails) and one 21 fF MIM. We did not find devices to remove in this revision. The slow tails' nodes move only at the reference rate, and the tail switches move once.
 
-The CPU seconds of each VCO bench, one thread, are below. They are user times from `signoff sim` of the final netlists on a machine shared with other jobs, about two and a half times slower per run than the machine of the earlier figures.
+The CPU seconds of each VCO bench, one thread, are below. They are user times from `signoff sim` of the final netlists on a machine shared with other jobs. The previous revision's table gave 138 s for a vco_sweep run at typ from another machine and load, so the two are not comparable.
 
 | Bench | typ | Runs a sign-off makes |
 |---|---|---|
-| vco_sweep (the corner and its four crossings), per run | not run | |
-| vco_ref_step (four runs) | not run | |
-| vco_drift (two temperatures) | not run | |
-| vco_start (two runs) | not run | |
+| vco_sweep (the corner and its four crossings), per run | 503 | 15 |
+| vco_ref_step (four runs) | 1008 | 3 |
+| vco_drift (two temperatures) | 363 | 3 |
+| vco_start (two runs) | 174 | 3 |
 | vco_passives, slow_cold (one swap) | 598 | 1 |
 | vco_passives, fast_hot (one swap) | 565 | 1 |
 
-Reading every frequency over a whole reference period made vco_sweep about 25% longer in simulated time. vco_ref_step makes four runs of 1.39 us each.
+Reading every frequency over a whole reference period made a vco_sweep run end at 2.24 us instead of about 1.64 us. vco_ref_step makes four runs of 1.39 us each.
 
 ## Not run
 

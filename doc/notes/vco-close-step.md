@@ -10,7 +10,7 @@ The amplifier's sink into pbias is one NMOS mirror from the input branch, and it
 
 ## Fix
 
-A 3.2 x 3.2 um MIM (about 21 fF) on amp_d1, the gate of the sink mirror, delays the sink by the same charge. Both gates move by a few weak-inversion decades of current, so the balance holds at the corners to first order. The step fell from -0.98% to -0.007% at typ.
+A 3.2 x 3.2 um MIM (about 21 fF) on amp_d1, the gate of the sink mirror, delays the sink by the same charge. Both gates move by a few weak-inversion decades of current, so the balance holds at the corners to first order. The step fell from -0.98% to -0.007% at typ in a hand run, and vco_ref_step at typ reads +0.023% with the final netlist.
 
 ## Run
 

@@ -16,4 +16,4 @@ A new bench, vco_ref_step, holds vctrl at vdd/2 and reads the ring phase 16 refe
 
 ## Run
 
-vco_ref_step at typ (schematic), before and after. See the VCO's block document for the figures at every corner.
+vco_ref_step at typ, schematic, read to the nearest picosecond. With the loop open the ring phase 16 reference periods after the step is 36 ps (32 ps in a hand run with the sampling core on the stepped reference), the known answer of about 0.65 x 50 ps. With the loop closed it is -2 ps, and the frequency step at the switch-over is +0.023%. A hand run with the sampling core on the stepped reference read 4 ps closed, with two and with four slow tail devices alike, so that floor was the core's kickback moving with its clock, which the bench now keeps unstepped. vco_ref_step was not run at slow_cold and fast_hot.

@@ -10,7 +10,7 @@ Each code was read over four ring cycles (about 10 ns) 4 ns after the code chang
 
 ## Fix
 
-Every frequency in vco_sweep (code 0, code 63, each swept code and the three tuning points) is now read over the whole number of ring cycles nearest one reference period, starting 6 ns after a code change (8 ns after a change of vctrl). A code window is 42 ns and a tuning window 45 ns, and the swept range keeps two codes below 408 MHz and three above 360 MHz instead of three and four. The fit residual fell to 0.76 ps rms. A run at typ takes about 25% more simulated time.
+Every frequency in vco_sweep (code 0, code 63, each swept code and the three tuning points) is now read over the whole number of ring cycles nearest one reference period, starting 6 ns after a code change (8 ns after a change of vctrl). A code window is 42 ns and a tuning window 45 ns, and the swept range keeps two codes below 408 MHz and three above 360 MHz instead of three and four. The fit residual fell to 0.76 ps rms. A run at typ now ends at 2.24 us of simulated time instead of about 1.64 us.
 
 ## Run
 
