@@ -88,11 +88,11 @@ The extremes are the transistors against the opposite passives, which the vco_pa
 | Mean step at 408 MHz, 408^2 * u / f(0) (MHz) | 2.98 | 2.74 | 2.62 |
 | Largest step read inside 360 to 408 MHz (MHz) | 3.20 | 3.03 | 2.59 |
 
-f(0) spreads by a factor of 1.271 from the slow end to the fast end. To cover 408 MHz at the slow end and 360 MHz at the fast end, f(0)/f(63) at fast_hot with high passives must therefore be at least 408 x 1.271 / 360 = 1.440, and it is 1.529. Both ends now hold with more than 10 MHz to spare (f(0) 420.2 MHz against 408, f(63) 349.2 MHz against 360). The largest step read is within about 10% of the mean step at 408 MHz at each extreme, which is what is left of the bank's bit errors. It stays under the 4 MHz that the band search's count quantum assumes, so the search's residual after the last count is at most half a step, about 1.6 MHz, inside the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
+f(0) spreads by a factor of 1.271 from the slow end to the fast end. To cover 408 MHz at the slow end and 360 MHz at the fast end, f(0)/f(63) at fast_hot with high passives must therefore be at least 408 x 1.271 / 360 = 1.440, and it is 1.529. Both ends now hold with more than 10 MHz to spare (f(0) 420.2 MHz against 408, f(63) 349.2 MHz against 360). The largest step read is within about 10% of the mean step at 408 MHz at each extreme, which is what is left of the bank's bit errors. The largest step of all the runs, 3.89 MHz, is at slow_cold, -40 C and 1.9 V, where the high passives make the bank strongest (f(0)/f(63) = 1.70) and the supply pushes f(0) up to 518 MHz. Every step stays under the 4 MHz that the band search's count quantum assumes, so the search's residual after the last count is at most half a step, about 2 MHz, inside the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
 
 ### Ripple and Kvco/f
 
-The 32 MHz ripple on the ring mirror current is read in vco_sweep with cp_en low, where the loop is fast. It is at most 0.0081% in the runs above, against 0.02%. With cp_en high the amplifier's output current per volt of error is about 100 times smaller, so the ripple that it injects into pbias falls with it. The switching of the plates and the cascode drivers, the other source, does not change with cp_en. The slow mode's ripple was not read as a figure.
+The 32 MHz ripple on the ring mirror current is read in vco_sweep with cp_en low, where the loop is fast. It is at most 0.0138% in the runs above, against 0.02%. With cp_en high the amplifier's output current per volt of error is about 100 times smaller, so the ripple that it injects into pbias falls with it. The switching of the plates and the cascode drivers, the other source, does not change with cp_en. The slow mode's ripple was not read as a figure.
 
 Kvco/f at the code nearest 384 MHz stays between 0.1481 and 0.1762/V in the runs above, against 0.1329 to 0.1797/V. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f). The degeneration of the tuning pair is 82 kohm, 5% more than before, so that slow_cold with low passives keeps about 2% of margin.
 
@@ -117,8 +117,10 @@ Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice
 | typ, -40 C, 1.9 V | 506.7 | 323.8 | 3.29 | 35 | 56.9 | 0.1481 | 14.8 / 19.4 | 0.0081 | 0.855 |
 | typ, 85 C, 1.7 V | 472.1 | 323.8 | 2.83 | 31 | 61.7 | 0.1604 | 15.8 / 21.2 | 0.0048 | 0.830 |
 | typ, 85 C, 1.9 V | 487.8 | 334.3 | 2.68 | 36 | 60.5 | 0.1571 | 15.7 / 20.6 | 0.0056 | 0.982 |
+| slow_cold, -40 C, 1.9 V | 517.6 | 304.2 | 3.89 | 31 | 58.4 | 0.1518 | 15.5 / 19.6 | 0.0060 | 0.908 |
+| fast_hot, -40 C, 1.9 V | 481.5 | 335.7 | 2.62 | 37 | 57.8 | 0.1506 | 15.3 / 19.4 | 0.0138 | 0.813 |
 
-The ring power row is judged at typ only. vco_sweep at slow_cold and fast_hot and their crossings were not run for this revision (see Not run).
+The ring power row is judged at typ only. Of the slow_cold and fast_hot runs, only the -40 C, 1.9 V crossings were run for this revision (see Not run).
 
 ### Band plan with the passives swapped, vco_passives
 
@@ -141,7 +143,7 @@ The ring power row is judged at typ only. vco_sweep at slow_cold and fast_hot an
 |---|---|---|---|---|
 | typ | 564 | 6.92 | 26.4 | 22.2 |
 | slow_cold | 690 | 6.60 | 66.8 | 50.8 |
-| fast_hot | not run | not run | not run | not run |
+| fast_hot | 500 | 7.08 | 31.3 | 24.7 |
 
 The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
 
@@ -197,7 +199,7 @@ Reading every frequency over a whole reference period made a vco_sweep run end a
 
 ## Not run
 
-- vco_sweep at slow_cold and fast_hot and at their crossings (ten runs), and vco_passives at typ (both swaps). The hand-run decks of the same sweep at slow_cold transistors with low passives and at fast_hot transistors with high passives agreed with the command bench, but the crossings of the corners with the locked passives were not run.
+- vco_sweep at slow_cold and fast_hot themselves and at six of their eight crossings, and vco_passives at typ (both swaps). Hand-run decks of the same sweep at slow_cold transistors with low passives and at fast_hot transistors with high passives agreed with the command bench to 0.1 MHz.
 - vco_ref_step at slow_cold and fast_hot.
 - Mismatch. The VCO rows run without it. The two-speed reference adds one hazard for mc: the amplifier's offset differs between the two speeds, so the reference current can creep by a fraction of a percent over some microseconds after the loop closes, which the sampling loop tracks.
 - vco_drift at the supply crossings, and vco_start at any crossing.
