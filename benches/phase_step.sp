@@ -1,10 +1,10 @@
-nascent-clock 50 ps reference phase step after a lock from reset
+nascent-clock 50 ps reference phase step after a lock at a forced band code
 .include ../spice/pll.spice
 .include ../spice/nascent_clock.spice
 
-* The search ends at cycle 135 and the loop must have stopped drifting before the step.
-.param band_code=0 force=0 open_hold=0 trelease=0 treset=300n step_cycle=215 step_s=50p
-.param run_cycles=259
+* The forced code closes the loop at cycle 27, and it must have stopped drifting before the step.
+.param band_code=0 force=1 open_hold=0 trelease=0 treset=300n step_cycle=100 step_s=50p
+.param run_cycles=144
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)

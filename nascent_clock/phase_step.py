@@ -1,7 +1,9 @@
-"""Phase-step bench: lock from reset, band search included, then a 50 ps reference step.
+"""Phase-step bench: the band search's code, a lock at that code, then a 50 ps reference step.
 
-The sign-off tool runs this as a command bench at each corner. The deck is the plain one
-in benches/phase_step.sp under the corner's models and cells.
+The sign-off tool runs this as a command bench at each corner. Both decks are the plain
+ones in benches/ under the corner's models and cells. The search runs on its own with the
+loop held open, because the step needs a settled lock and a lock from reset spends 135 of
+its cycles in the search.
 """
 
 import os
@@ -94,9 +96,17 @@ def main():
         link = folder / "bandsearch.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(COMPILED)
-        ngspice(folder, "phase_step", deck("phase_step.sp", header, netlist, {}))
+        ngspice(folder, "band_search", deck("band_search.sp", header, netlist, {}))
+        search = loop.Run(folder / "band_search.raw", vdd)
+        reset = parameters((BENCHES / "band_search.sp").read_text())["treset"]
+        code = search.band_code(loop.search_end(reset) + loop.REFERENCE_PERIOD)
+        if search.band_code() != code:
+            raise measure.MeasurementError("the band code moved after the search ended")
+        ngspice(folder, "phase_step", deck("phase_step.sp", header, netlist, {"band_code": code}))
         run = loop.Run(folder / "phase_step.raw", vdd)
-        figures = {"band_code": run.band_code()}
+        if run.band_code() != code:
+            raise measure.MeasurementError(f"the step ran at band code {run.band_code()}, not the forced {code}")
+        figures = {"band_code": code}
         figures.update(step_figures(run, int(settings["step_cycle"]), settings["step_s"]))
     except (SimulationError, measure.MeasurementError, rawfile.RawFileError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -10,7 +10,7 @@ The step came at cycle 56, while the lock transient was still drifting, and the 
 
 ## Fix
 
-The response is now normalised to the known 50 ps, from the mean of the 8 cycles before the step, and the bench refuses to print a figure when the mean of their last 4 cycles differs from that of their first 4 by more than 0.2 ps. (The VCO's reference charges two plates in turn, which leaves a pattern of about 0.4 ps that repeats every other cycle; a comparison of halves lets that through and still catches a trend.) The step comes at cycle 72, the run goes on 44 cycles after it, and step_ps (the shift over the last 8 cycles) is held at 49 to 51 ps by the project row step_reading. tests/test_measure.py and tests/test_phase_step.py read known second-order responses (a synthetic one, and one from an ngspice clock whose delay follows the formula), a tail that ends 6% off the step, a response of the wrong sign and a drifting lock, which must not pass.
+The response is now normalised to the known 50 ps, from the mean of the 8 cycles before the step, and the bench refuses to print a figure when the mean of their last 4 cycles differs from that of their first 4 by more than 0.2 ps. (The VCO's reference charges two plates in turn, which leaves a pattern of about 0.4 ps that repeats every other cycle; a comparison of halves lets that through and still catches a trend.) The band search now runs in a deck of its own with the loop held open, the step deck forces the code it found, the loop closes at cycle 27, the step comes at cycle 100 and the run goes on 44 cycles after it, and step_ps (the shift over the last 8 cycles) is held at 49 to 51 ps by the project row step_reading. tests/test_measure.py and tests/test_phase_step.py read known second-order responses (a synthetic one, and one from an ngspice clock whose delay follows the formula), a tail that ends 6% off the step, a response of the wrong sign and a drifting lock, which must not pass.
 
 ## Runs
 
