@@ -6,12 +6,14 @@ nascent-clock lock from reset, band search included
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-* largest time step
-.param tmax=20p
-.tran {tmax} 7.07u
+* largest time step, checked against 20 ps (see the README's CI section)
+.param tmax=50p
+.tran {tmax} 6.4u
 
 .control
 set filetype=binary
+* The XSPICE bridges would cut trtol to 1 for the whole circuit.
+set xtrtol=7
 run
 write lock.raw v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 .endc
