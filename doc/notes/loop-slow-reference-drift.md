@@ -18,6 +18,11 @@ C_ref * V_ref * f_ref until the amplifier's error is large enough to balance the
 The sampling loop tracks the walk, so the period stays locked while vctrl follows it.
 The close-step row (vco_close_step) is read at typ only, where the leakage is small.
 
+The same run's mc at fast_hot read a spur of -37.7 dBc in mismatch sample 2 (against -40),
+with 11 mV of 32 MHz ripple on vctrl and a pull-in Kvco of 15 MHz/V, so that sample's loop
+was not at rest in its spur window either. We have not shown by a run that the drift is
+the cause there.
+
 ## Fix, not yet made
 
 The slow mode needs more current than the leakage at fast_hot (tens of nA, a decade

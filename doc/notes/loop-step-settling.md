@@ -1,18 +1,44 @@
-# Phase step settles in 21 to 23 cycles
+# Phase step settles slowly and overshoots
 
-Seen: in the whole sign-off run from a fresh clone, phase_step gave 23 cycles at typ and
-slow_cold and 21 at fast_hot to settle within 2% after a 50 ps reference step, against
-20, with overshoots of 25.8, 24.2 and 29.7%. At typ and slow_cold the response was
-still outside 2% within the run's last 8 cycles, so those two figures are lower bounds
-(step_settled = 0).
+## Seen
 
-Cause: the ring's nodes swing from 0 V to its rail of about 0.9 V, not rail to rail,
-while the isolation inverters were sized for a full-swing drive. K_PD in the loop is
-then about 0.14 V/rad at typ instead of 0.28, and the loop gain is about half of
-nominal. The architecture plan's sampled-loop table gives slower settling and larger
-overshoot below nominal gain, which matches.
+The first cut settled in 23 cycles at typ and slow_cold and 21 at fast_hot after a 50 ps
+reference step, against 20, with half its nominal K_PD. With the isolation inverters'
+gain restored (second attempt), the last whole sign-off (commit 22f8f8a) read 51.9 to
+57.4% of overshoot against 30%.
 
-Fix, not yet made: double the isolation inverter's input capacitor and halve its
-38 kohm input resistor, which the sampling core's note on the real ring's swing
-measured to restore 0.26 V/rad at typ, and drive the sampling core's own benches with
-the ring's swing. This is the first attempt at the row; it stays on signoff/pending.
+## Cause
+
+The first cut's ring nodes swing 0 V to about 0.9 V, so K_PD was about half of nominal.
+The second attempt's overshoot came from the VCO's switched-capacitor reference, which
+measures every reference period: a 50 ps step makes one period long, the reference reads
+that as too much ring current and moves the ring's phase by about 0.65 x 50 ps within a
+few periods, ahead of the sampling loop. With the VCO's ref_clk taken from an unstepped
+copy of the reference, the same step overshot 27% at typ (forced code 29, step at
+cycle 80).
+
+## Fix
+
+Third attempt: the reference loop slows by about two decades once cp_en rises (see the
+note on the reference's feedforward). vco_ref_step reads 36 ps of ring phase at full
+speed and -2 ps slowed, at typ.
+
+## Prediction
+
+nascent_clock/model.py with the blocks' factors at typ (K_PD 0.312 V/rad, Gm 102.6 uA/V
+and the 1.45 ns pulse from pulse_crossing, 49.5 fC/rad; R 37 kohm, C1 5.4 pF; Kvco
+60.6 MHz/V from vco_sweep; the pulse 4.8 ns after the sample) gives 15 cycles and 16.8%
+with C2 alone (0.27 pF), and 15 cycles and 19.5 to 21.8% with the tuning cell's 80 to
+124 fF and the wiring on vctrl (C2 of 0.37 to 0.45 pF). slow_cold (about 38 fC/rad) gives
+16 cycles and 21.6 to 23.4%, and fast_hot (about 50 fC/rad, Kvco 58 MHz/V) 15 cycles and
+19.3 to 21.6%. The unstepped-copy run's 27% at typ is 5 to 7 points above the prediction,
+so a lag that the model leaves out (the tuning path from vctrl to the ring current is the
+first candidate) is still to be found.
+
+## Result
+
+Not yet read. phase_step now runs the search alone with the loop held open and the step
+at the code it found (cycle 100 of 144), and the clean-clone run of commit 9c7b1a8 had
+not reached its results when this note was written. step_settle and step_overshoot stay
+on signoff/pending. The slowed reference also drifts at fast_hot (see the note on the
+slowed reference's drift), which may stop the step bench's check for a quiet lock there.
