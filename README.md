@@ -64,11 +64,12 @@ leakage at 85 C (see the note on the slowed reference's drift). The same mode is
 removes the reference's feedforward of a phase step (vco_ref_step at typ: 36 ps of ring
 phase at full speed, -2 ps slowed).
 
-The 50 ps phase step (step_settle, step_overshoot, step_reading) has no figure from this
-commit yet, because the run above had not reached phase_step's results when this table
-was written. The last whole sign-off that read it (commit 22f8f8a, with the reference at
-full speed) gave 51.9 to 57.4% of overshoot against 30%. Both step rows stand on
-signoff/pending.
+The 50 ps phase step read, in the same run, 29.5% of overshoot at slow_cold (code 28,
+limit 30%) with a final shift of 50.97 ps, but it had not settled within 2% in the 44
+cycles after the step (settle_cycles 39, step_settled 0, limit 20). At typ the bench gave
+no figure, because the output drifted 0.28 ps over the 8 cycles before the step (at most
+0.2), the slowed reference's creep again. fast_hot had not finished. The step rows stand
+on signoff/pending.
 
 The VCO's band plan, drift and start-up rows, and the sampling core's rows, are given
 with their runs in doc/blocks/vco.md and doc/blocks/sscore.md. The crossings of process
