@@ -68,7 +68,7 @@ The 50 ps phase step read, in the same run, 29.5% of overshoot at slow_cold (cod
 limit 30%) with a final shift of 50.97 ps, but it had not settled within 2% in the 44
 cycles after the step (settle_cycles 39, step_settled 0, limit 20). At typ the bench gave
 no figure, because the output drifted 0.28 ps over the 8 cycles before the step (at most
-0.2), the slowed reference's creep again. fast_hot had not finished. The step rows stand
+0.2), the slowed reference's creep again. At fast_hot the same check read 2.54 ps. The step rows stand
 on signoff/pending.
 
 The VCO's band plan, drift and start-up rows, and the sampling core's rows, are given

@@ -41,7 +41,7 @@ In the clean-clone run of commit 9c7b1a8, phase_step (the search alone with the 
 open, then the step at the found code, cycle 100 of 144) read 29.5% of overshoot at
 slow_cold (code 28) with a final shift of 50.97 ps, against the predicted 21.6 to 23.4%,
 and the response had not settled within 2% 44 cycles after the step (settle_cycles 39,
-step_settled 0). At typ the bench refused a figure, since the output drifted 0.28 ps over
+step_settled 0). At typ and fast_hot the bench refused a figure, since the output drifted 0.28 and 2.54 ps over
 the 8 quiet cycles. Both follow the slowed reference's creep (see the note on the slowed
 reference's drift), which keeps moving the lock point by a fraction of a picosecond a
 cycle, while the 2% band is 1 ps. step_settle and step_overshoot stay on signoff/pending.
