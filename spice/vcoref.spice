@@ -147,6 +147,7 @@ xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * and the PMOS mirror at the copy's density keep the offset under 5 mV.
 xot1 amp_t1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xot2 amp_t2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cp_en high opens the fast tails; 0.84 um keeps their drop small at 2.2 uA
 xots1 amp_t1 cp_en amp_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xots2 amp_t2 cp_en amp_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -164,6 +165,8 @@ xo1 amp_d1 cs amp_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xo2 amp_d2 vref amp_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn1 amp_d1 amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 amp_d2 amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 21 fF balances the PMOS mirror's extra charge at the switch-over, which
+* otherwise stepped the ring by -0.98% at the loop close
 xcomp amp_d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xn1m pbias amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2m amp_e amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
