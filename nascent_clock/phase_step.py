@@ -1,9 +1,10 @@
-"""Phase-step bench: the band search's code, a lock at that code, then a 50 ps reference step.
+"""Phase-step bench: the band code nearest 384 MHz, a lock at that code, then a 50 ps reference step.
 
 The sign-off tool runs this as a command bench at each corner. Both decks are the plain
-ones in benches/ under the corner's models and cells. The search runs on its own with the
-loop held open, because the step needs a settled lock and a lock from reset spends 135 of
-its cycles in the search.
+ones in benches/ under the corner's models and cells. The code comes from the VCO's own
+sweep (a VCO run of about 3 us) rather than from a whole-circuit search from reset, which
+costs 4.4 us of the whole circuit. The search's rule can pick the code one away from the
+nearest, and the loop pulls in from either.
 """
 
 import os
@@ -66,6 +67,20 @@ def ngspice(folder, name, text):
     return done.stdout
 
 
+def sweep_code(text):
+    """The code nearest 384 MHz that the VCO sweep printed."""
+    found = re.findall(r"(?m)^code_384\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise measure.MeasurementError(f"the VCO sweep printed code_384 {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = float("nan")
+    if not 0 <= value <= 63 or value != round(value):
+        raise measure.MeasurementError(f"the VCO sweep printed code_384 = {found[0]}")
+    return int(value)
+
+
 def step_figures(run, step_cycle, step_s):
     """Figures of the step in a whole-circuit run whose reference moves by step_s at step_cycle."""
     boundaries = run.cycles(0.0)
@@ -96,12 +111,7 @@ def main():
         link = folder / "bandsearch.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(COMPILED)
-        ngspice(folder, "band_search", deck("band_search.sp", header, netlist, {}))
-        search = loop.Run(folder / "band_search.raw", vdd)
-        reset = parameters((BENCHES / "band_search.sp").read_text())["treset"]
-        code = search.band_code(loop.search_end(reset) + loop.REFERENCE_PERIOD)
-        if search.band_code() != code:
-            raise measure.MeasurementError("the band code moved after the search ended")
+        code = sweep_code(ngspice(folder, "vco_sweep", deck("vco_sweep.sp", header, netlist, {})))
         ngspice(folder, "phase_step", deck("phase_step.sp", header, netlist, {"band_code": code}))
         run = loop.Run(folder / "phase_step.raw", vdd)
         if run.band_code() != code:
