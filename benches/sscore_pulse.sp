@@ -60,7 +60,7 @@ save v(xdut.holdp) v(xdut.holdn) i(vctrl) i(vddcore) v(pulse)
 * pass 1: 16 phases over one VCO period locate the falling zero crossing,
 * which is where the loop locks when Kvco is positive
 let tstop = tfirst + 19*tref
-tran 10p $&tstop 0 20p
+tran 10p $&tstop 0 50p
 let hold_diff = v(xdut.holdp) - v(xdut.holdn)
 let held = unitvec(17)*0
 let k = 0
@@ -87,10 +87,11 @@ let crossing = fsweep*tfirst + (share + 2)/16
 let crossing = crossing - floor(crossing)
 set crossing = $&crossing
 
-* passes 2 and 3: the phase steps 10 ps a cycle, from -20 ps at cycle 2 to +20 ps at cycle 6
+* passes 2 and 3: the phase steps 10 ps a cycle, from -20 ps at cycle 2 to +20 ps at cycle 6,
+* each run ending 1 ns after the last charge window of the late pulse
 let fslow = 384e6 + 10p*384e6/tref
 set fslow = $&fslow
-let tstop = tfirst + 7*tref
+let tstop = tfirst + 6*tref + 10n
 set tstop = $&tstop
 set late = 0
 foreach tp 5n 6n
@@ -102,7 +103,8 @@ foreach tp 5n 6n
   alterparam tdelay = $&tdelay
   alterparam tpulse = $tp
   reset
-  tran 5p $tstop 0 5p
+  * 20 ps steps put the switch spikes unevenly into the charge; 10 ps keep the steps even
+  tran 10p $tstop 0 10p
 
   let hold_diff = v(xdut.holdp) - v(xdut.holdn)
   let hold_cm = (v(xdut.holdp) + v(xdut.holdn))/2
