@@ -48,7 +48,7 @@ foreach swing 0.9 0.8 1.0
   alterparam vring = $swing
   reset
   let tstop = tfirst + 18*tref
-  tran 10p $&tstop 0 20p
+  tran 10p $&tstop 0 50p
 
 
   * held value just before each track starts, two warm-up cycles skipped
