@@ -46,7 +46,8 @@ cwire_vco_clk vco_clk 0 2f
 .save v(ref_in) v(ck) v(ckb) v(pulse) v(ref_clk) v(vdd) i(vrefbuf)
 
 .control
-tran 10p 312.5n
+* ends 3.75 ns after the power window, the last thing read
+tran 10p 285n
 
 let half_supply = v(vdd)[0] / 2
 let supply = v(vdd)[0]
