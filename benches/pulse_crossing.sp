@@ -108,7 +108,7 @@ alterparam tpulse = $delay
 alterparam wpulse = $pulse_width
 reset
 let tstop = tfirst + 19*tref
-tran 10p $&tstop 0 40p
+tran 10p $&tstop 0 100p
 let hold_diff = v(xdut.holdp) - v(xdut.holdn)
 let held = unitvec(17)*0
 let k = 0
@@ -149,10 +149,11 @@ set wsource = $&wsource
 let later = start + 1n
 
 * the phase steps 10 ps a cycle, from -20 ps at cycle 2 to +20 ps at cycle 6,
-* with the pulse at the buffer's timing and then 1 ns later
+* with the pulse at the buffer's timing and then 1 ns later, each run ending
+* 1.5 ns after the last charge window of the late pulse
 let fslow = 384e6 + 10p*384e6/tref
 set fslow = $&fslow
-let tstop = tfirst + 7*tref
+let tstop = tfirst + 6*tref + later + $pulse_width + 3n
 set tstop = $&tstop
 set late = 0
 foreach tp $&start $&later
@@ -165,7 +166,8 @@ foreach tp $&start $&later
   alterparam tpulse = $tp
   alterparam wpulse = $wsource
   reset
-  tran 5p $tstop 0 5p
+  * the charge needs fine steps: against 5 ps, q_late_pct moved by 0.34% at 10 ps and 0.07% at 7 ps (typ)
+  tran 7p $tstop 0 7p
 
   let hold_diff = v(xdut.holdp) - v(xdut.holdn)
   let hold_cm = (v(xdut.holdp) + v(xdut.holdn))/2
