@@ -1,0 +1,174 @@
+# Block bench cost
+
+Every block bench is one ngspice run on one thread, and almost all of its CPU time goes
+into evaluating the transistor models at each accepted time point. Each tran run in these
+benches took within about 10% of its span over its largest time step in points, so the
+step, not the truncation error, set the cost. We cut the benches by allowing a larger step
+where the figures do not move, and by ending each tran run after the last thing it reads.
+The circuits, the stimulus, the loads and the rows are unchanged.
+
+| Bench | Runs in CI | CPU seconds a run, old | New | Time points |
+|---|---|---|---|---|
+| pulse_crossing | 12 | 378 (typ), 419 (slow_cold) | 284, 321 | 34% fewer |
+| sscore_pulse | 3, and 3 in the core's own configuration | 169 (typ), 125 (fast_hot) | 66, 68 | 53% fewer in the measuring passes |
+| sampler_sweep | 3 | 97 (typ), 99 (fast_hot) | 53, 44 | 53% fewer |
+| refbuf_timing | 3 | 42 (typ), 40 (fast_hot) | 49, 43 (load) | 9% fewer |
+| vco_sweep | 15 | 482 (typ), 586 (slow_cold, -40 C, 1.9 V) | unchanged | unchanged |
+| vco_passives | 3 commands, 4 sweeps | four vco_sweep runs | unchanged | unchanged |
+
+## How the benches were compared
+
+A cut is kept only where every figure that a row reads agrees, old against new, to
+within a tenth of its margin to the row's limit at that corner (f0 = 487 MHz against at
+least 408 MHz may move by 7.9 MHz). We ran each pair at typ and at one other corner. For
+the benches with `at` points, "typ" is the first point signoff runs (-40 C, 1.7 V).
+
+The run decks are the ones signoff writes. We let `signoff sim signoff/nascent_clock.toml
+BENCH --corner CORNER -j 1 --out build/FOLDER` write its run.sp, stopped it, and ran
+`ngspice -b run.sp` in a copy of that folder twice: once with the bench's old body and
+once with the new one below the same header, with SPICE_USERINIT_DIR set to signoff's
+start-up folder. CPU seconds are user plus system time from `/usr/bin/time`, with
+`rusage all` added at the end of the control section for the time points. The machine
+had six to eight other ngspice runs going, so CPU seconds vary by about 15% from run to
+run of the same deck, and the time points are the steadier measure. The sampling core is
+its extracted layout in every run, as in nascent_clock.toml.
+
+The committed decks were then run once more through `signoff sim signoff/nascent_clock.toml
+BENCH --corner typ -j 1 --out build/FOLDER` (pulse_crossing with `--at temp=-40 --at
+vdd=1.7`), and signoff read the same figures as the new column below, with every row met
+except sscore_power, which was already missed.
+
+## Settings
+
+| Bench | Tran runs | Old | New |
+|---|---|---|---|
+| pulse_crossing | buffer timing, 160 ns | 20 ps | unchanged |
+| | phase sweep, 596 ns | 40 ps | 100 ps |
+| | two measuring runs | 5 ps, 221 ns | 7 ps, ending 1.5 ns after the late pulse's last charge window (about 200 ns) |
+| sscore_pulse | phase sweep, 596 ns | 20 ps | 50 ps |
+| | two measuring runs | 5 ps, 221 ns | 10 ps, 200 ns |
+| sampler_sweep | three swings, 564 ns each | 20 ps | 50 ps |
+| refbuf_timing | one run | 10 ps, 312.5 ns | 10 ps, 285 ns |
+| vco_sweep | one run with 30 to 40 windows, about 2.2 us | 50 ps | unchanged |
+
+## Comparisons
+
+Figures without a row at that corner are left out of the tolerance column.
+
+### pulse_crossing
+
+| Corner | Figure | Old | New | Allowed move |
+|---|---|---|---|---|
+| typ, -40 C, 1.7 V | pulse_end_margin_ns | 10.0231 | 10.0231 | 0.502 |
+| typ, -40 C, 1.7 V | loop_gain_factor | 0.98883 | 0.98644 | 0.0239 |
+| typ, -40 C, 1.7 V | q_late_pct | 1.224 | 1.152 | 0.378 |
+| typ, -40 C, 1.7 V | CPU seconds | 377.9 | 284.2 | |
+| slow_cold, -40 C, 1.7 V | pulse_end_margin_ns | 8.4579 | 8.4579 | 0.346 |
+| slow_cold, -40 C, 1.7 V | loop_gain_factor | 0.88304 | 0.88277 | 0.0133 |
+| slow_cold, -40 C, 1.7 V | q_late_pct | 0.771 | 0.793 | 0.423 |
+| slow_cold, -40 C, 1.7 V | CPU seconds | 418.6 | 321.4 | |
+
+The figures without a row hardly move (at typ kpd_v_per_rad 0.30794 and 0.30782,
+q_per_rad_fc 52.80 and 52.67, placed_width_ns 1.4137 and 1.4090). At slow_cold the four
+runs took 8,801, 18,384, 46,398 and 46,402 points before (49, 54, 148 and 167 s) and
+8,801, 9,113, 30,757 and 30,751 after, 34% fewer in all.
+
+Two coarser settings were tried and dropped. With 10 ps in the measuring runs, q_late_pct
+read 0.883% at typ, a move of 0.342 against the 0.378 allowed, too close to hold at the
+other points; that run took 192 s. With 50 ps in the buffer timing run as well, the pulse
+width that the measuring runs copy fell from 1.7887 to 1.7729 ns at slow_cold and moved
+loop_gain_factor by 0.0081 of the 0.0133 allowed, for about 30 s saved.
+
+### sscore_pulse
+
+| Corner | Figure | Old | New | Allowed move |
+|---|---|---|---|---|
+| typ | q_error_pct | 6.925 | 6.975 | 0.308 |
+| typ | q_late_pct | 1.107 | 1.125 | 0.389 |
+| typ | power_mw | 0.48392 | 0.48390 | row fails (on the pending list) |
+| typ | CPU seconds | 169.1 | 65.7 | |
+| fast_hot | q_error_pct | 6.643 | 6.711 | 0.336 |
+| fast_hot | q_late_pct | 1.212 | 1.192 | 0.379 |
+| fast_hot | CPU seconds | 125.1 | 68.4 | |
+
+The measuring passes took 45,306 points each before and 21,030 after. The charges per
+cycle (q_m20_fc to q_p20_fc, no row) all move by about -0.3 fC together, because the
+coarser phase sweep places the zero crossing about 2.5 ps differently. Their differences,
+which the rows read, move by under 0.1%.
+
+### sampler_sweep
+
+| Corner | Figure | Old | New | Allowed move |
+|---|---|---|---|---|
+| typ | kpd_v_per_rad | 0.31196 | 0.31165 | 0.0069 |
+| typ | h3_pct | 2.289 | 2.245 | 0.771 |
+| typ | CPU seconds | 97.4 | 52.9 | |
+| fast_hot | kpd_v_per_rad | 0.37283 | 0.37243 | 0.0095 |
+| fast_hot | h3_pct | 4.230 | 4.150 | 0.577 |
+| fast_hot | CPU seconds | 98.7 | 44.1 | |
+
+Each swing took 31,024 points before and about 14,500 after.
+
+### refbuf_timing
+
+A 50 ps step moved ck_skew_ps from -10.9 to -1.4 ps at typ and from -13.3 to -8.7 ps at
+fast_hot, and 20 ps still moved it by 1.0 and 1.5 ps against allowed moves of 0.91 and
+0.67 ps. The bench keeps its 10 ps step. It now ends at 285 ns, 3.75 ns after the power
+window, which is the last thing it reads. Every figure is the same to the last digit
+printed at typ and at fast_hot, and the run takes 29,941 points instead of 32,827 (9%
+fewer). The CPU seconds of these short runs were dominated by the machine's load (42.3 and
+48.8 s at typ, 39.7 and 42.5 s at fast_hot).
+
+### vco_sweep and vco_passives
+
+vco_sweep is one run of about 2.2 us: 750 ns for the reference to settle from the supply
+ramp, then one window for code 63, 42 ns for each swept code (25 codes at typ), three 45 ns
+tuning windows and a 170 ns ripple and power window. Each window is already as short as
+its reading allows (6 or 8 ns of settling, the whole number of ring cycles nearest one
+reference period, and at most one ring period of slack), and the 750 ns wait covers the
+reference's settling at slow_cold (690 ns in vco_start). The run is held by its 50 ps step,
+45,905 points at typ.
+
+| Corner | Figure | 50 ps | 100 ps | Allowed move |
+|---|---|---|---|---|
+| typ | f0_mhz | 487.366 | 482.369 | 7.94 |
+| typ | f63_mhz | 323.618 | 322.251 | 3.64 |
+| typ | max_step_mhz | 3.0280 | 2.9991 | 0.097 |
+| typ | monotonic | 1 | 1 | must stay 1 |
+| typ | kvco_mhz_per_v | 60.622 | 59.915 | 1.94 |
+| typ | kvco_per_f | 0.15787 | 0.15606 | 0.00218 |
+| typ | ripple_pct | 0.00706 | 0.00785 | 0.00129 |
+| typ | ring_power_mw | 0.8410 | 0.8393 | 0.0259 |
+| typ | CPU seconds | 481.8 | 378.3 | |
+
+100 ps passes at typ, but it lowers every frequency by about 1% and uses 83% of the
+allowed move of kvco_per_f. The tightest point is slow_cold at -40 C and 1.9 V, where the
+largest step reads 3.89 MHz against at most 4, so it may move by 0.011 MHz. We ran it at
+70 ps there:
+
+| Corner | Figure | 50 ps | 70 ps | Allowed move |
+|---|---|---|---|---|
+| slow_cold, -40 C, 1.9 V | f0_mhz | 517.617 | 516.149 | 10.96 |
+| slow_cold, -40 C, 1.9 V | f63_mhz | 304.156 | 303.994 | 5.58 |
+| slow_cold, -40 C, 1.9 V | max_step_mhz | 3.8915 | 4.0112 | 0.011 |
+| slow_cold, -40 C, 1.9 V | monotonic | 1 | 1 | must stay 1 |
+| slow_cold, -40 C, 1.9 V | kvco_mhz_per_v | 58.445 | 57.668 | 1.84 |
+| slow_cold, -40 C, 1.9 V | kvco_per_f | 0.15185 | 0.15026 | 0.00189 |
+| slow_cold, -40 C, 1.9 V | CPU seconds | 585.9 | 518.7 | |
+
+At 70 ps the largest step crosses the row's 4 MHz, for 11% less CPU time (42,401 points
+and 33,229). The band plan's other tight points read the same sweep: vco_passives at
+slow_cold with low passives had f(0) = 420.2 MHz, which may move by 1.2 MHz, and
+Kvco/f = 0.1762/V, which may move by 0.00035/V.
+
+## What was not cut
+
+vco_sweep keeps its 50 ps step and its windows, and vco_passives, which runs the same
+deck twice at typ and once at slow_cold and fast_hot, is unchanged with it. Its cost can
+only come down with fewer readings (fewer swept codes, or the 170 ns ripple and power
+window left out of the `at` points, where no row reads it), and each of those changes what a
+row covers.
+
+pulse_crossing and sscore_pulse keep two warm-up reference cycles before the first
+measured one, about 30% of each measuring run. Starting the phase steps a cycle earlier
+would change the stimulus that reaches the core, so we left it.
