@@ -9,7 +9,7 @@ The circuits, the stimulus, the loads and the rows are unchanged.
 
 | Bench | Runs in CI | CPU seconds a run, old | New | Time points |
 |---|---|---|---|---|
-| pulse_crossing | 12 | 378 (typ), 419 (slow_cold) | 284, 321 | 34% fewer |
+| pulse_crossing | 12 | 378 (typ), 419 (slow_cold), 460 (fast_hot, 85 C, 1.9 V) | 284, 321, 321 | 34% fewer |
 | sscore_pulse | 3, and 3 in the core's own configuration | 169 (typ), 125 (fast_hot) | 66, 68 | 53% fewer in the measuring passes |
 | sampler_sweep | 3 | 97 (typ), 99 (fast_hot) | 53, 44 | 53% fewer |
 | refbuf_timing | 3 | 42 (typ), 40 (fast_hot) | 49, 43 (load) | 9% fewer |
@@ -67,6 +67,10 @@ Figures without a row at that corner are left out of the tolerance column.
 | slow_cold, -40 C, 1.7 V | loop_gain_factor | 0.88304 | 0.88277 | 0.0133 |
 | slow_cold, -40 C, 1.7 V | q_late_pct | 0.771 | 0.793 | 0.423 |
 | slow_cold, -40 C, 1.7 V | CPU seconds | 418.6 | 321.4 | |
+| fast_hot, 85 C, 1.9 V | pulse_end_margin_ns | 9.7580 | 9.7580 | 0.476 |
+| fast_hot, 85 C, 1.9 V | loop_gain_factor | 1.08879 | 1.09001 | 0.0339 |
+| fast_hot, 85 C, 1.9 V | q_late_pct | 1.347 | 1.343 | 0.365 |
+| fast_hot, 85 C, 1.9 V | CPU seconds | 459.5 | 320.9 | |
 
 The figures without a row hardly move (at typ kpd_v_per_rad 0.30794 and 0.30782,
 q_per_rad_fc 52.80 and 52.67, placed_width_ns 1.4137 and 1.4090). At slow_cold the four
