@@ -10,4 +10,4 @@ The switch edges draw current spikes of 10 to 35 uA for tens of picoseconds, abo
 
 ## Fix
 
-The two measuring passes run with a 5 ps largest step. The steps are now even to 1% and q_late_pct fell to under 1%. The bench takes 51 to 80 CPU seconds a corner.
+The two measuring passes ran with a 5 ps largest step. The steps were then even to 1% and q_late_pct fell to under 1%. To cut CI time the passes later moved to 10 ps, where every figure a row reads agreed with the 5 ps runs to within a tenth of its margin at typ and fast_hot (the side-by-side runs are in the document on block bench cost).
