@@ -148,8 +148,10 @@ xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 xot1 amp_t1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xot2 amp_t2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cp_en high opens the fast tails; 0.84 um keeps their drop small at 2.2 uA
-xots1 amp_t1 cp_en amp_s1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xots2 amp_t2 cp_en amp_s2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hvt and l = 0.5 um, because a minimum-length switch leaked 6.8 nA a side at
+* fast_hot, twice the slow tail
+xots1 amp_t1 cp_en amp_s1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xots2 amp_t2 cp_en amp_s2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow tails, on for good
 xts1a amp_v1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -170,8 +172,13 @@ xn2 amp_d2 amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd
 xcomp amp_d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 xn1m pbias amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2m amp_e amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpe amp_e amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xpm pbias amp_e vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* Standard-Vt PMOS mirror. The lvt pair leaked about 2 nA at fast_hot and, at
+* the slow tails, sourced 34% (typ) to 76% (fast_hot) more than the sink, which
+* moved the slow loop's balance 20 to 50 mV off the fast one. xpm is 1.4 um
+* because xn2m works at a lower drain voltage than xn1m; that width matches
+* source to sink within 1% with the fast tails and 4% with the slow.
+xpe amp_e amp_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xpm pbias amp_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * hold capacitor, 1.37 pF to vdd and 0.73 pF to vss
 * The split, with the mirror gates, leaves pbias near vdd - 0.7 V after a supply
@@ -192,7 +199,8 @@ xlost_rb lost_a d7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xlost_fa lost d1 lost_b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlost_fb lost_b rcdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlost_inv lost lostb vdd vss vco_ref_inv
-xoff pbias lostb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hvt, l = 1 um: the minimum device leaked 0.9 nA into pbias at fast_hot
+xoff pbias lostb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * cascode bias, wide-swing: a long diode over a PTAT sink
 xpcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -33,6 +33,8 @@ So the amplifier's two 2.2 uA tails pass through PMOS switches that cp_en opens,
 
 The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A 21 fF MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. It cut the frequency step at the switch-over from -0.98% to +0.02% at typ.
 
+In weak inversion any error between the sink and the source appears at the input as about 2nV_T times its fraction, whatever the tail current, and the slow loop then settles towards that new balance over tens of microseconds. So the output stage has to match at nanoamps as well as at 2.2 uA. The PMOS mirror (xpe, xpm) is standard-Vt, because lvt devices leak about 2 nA at fast_hot and their diode sits only 0.2 V from vdd at 3 nA while xpm sits 0.7 V from it. xpm is 1.4 um against 1.3 um for xpe, which makes up for xn2m working at a lower drain voltage than xn1m. In a DC deck of the stage alone the source then matches the sink within 1.7% with the fast tails and within 3% with the slow ones at the three corners (it was 34 to 76% too high with lvt devices). For the same reason xoff and the two tail switches are hvt devices with longer channels, which leak picoamps instead of 0.9 nA and 6.8 nA at fast_hot (see the note on the slow loop's balance).
+
 ### V_ref
 
 vco_bias holds two small self-biased cores. One is a PTAT core of two lvt NMOS at 1:8 density in weak inversion with 35 kohm in the source of the wide one (about 2.2 uA). It has a zero-current state, so a start-up device (xsu) pulls its PMOS gate down while the diode node ga sits near vss, and turns off once ga passes the trip point of a weak inverter. The other is a CTAT core that sets Vgs(xm1)/R (about 4.4 uA); its resistor load leaves it no zero-current state. Copies of both currents flow into one resistor, so vref is a resistor ratio times a blend of Delta-Vgs and Vgs. Three PTAT units and 0.34 of a CTAT unit make the blend about 83% PTAT, which gives vref a coefficient near +0.17%/K. The ring at a fixed current runs about 14% slower at 85 C than at -40 C, and its frequency goes only as about the 0.65th power of its current at code 0, so it needs that much.
@@ -106,7 +108,7 @@ Across the crossings at typ, -40 C, f(0) moves by 22.7 (484.0 to 506.7) MHz betw
 
 ## Results
 
-Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. cp_en is low in every bench but vco_ref_step.
+Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. cp_en is low in every bench but vco_ref_step and vco_close_drift.
 
 ### Band plan, vco_sweep
 
