@@ -33,7 +33,7 @@ So the amplifier's two 2.2 uA tails pass through PMOS switches that cp_en opens,
 
 The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A 21 fF MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. It cut the frequency step at the switch-over from -0.98% to +0.02% at typ.
 
-In weak inversion any error between the sink and the source appears at the input as about 2nV_T times its fraction, whatever the tail current, and the slow loop then settles towards that new balance over tens of microseconds. So the output stage has to match at nanoamps as well as at 2.2 uA. The PMOS mirror (xpe, xpm) is standard-Vt, because lvt devices leak about 2 nA at fast_hot and their diode sits only 0.2 V from vdd at 3 nA while xpm sits 0.7 V from it. xpm is 1.4 um against 1.3 um for xpe, which makes up for xn2m working at a lower drain voltage than xn1m. In a DC deck of the stage alone the source then matches the sink within 1.7% with the fast tails and within 3% with the slow ones at the three corners (it was 34 to 76% too high with lvt devices). For the same reason xoff and the two tail switches are hvt devices with longer channels, which leak picoamps instead of 0.9 nA and 6.8 nA at fast_hot (see the note on the slow loop's balance).
+In weak inversion any error between the sink and the source appears at the input as about 2nV_T times its fraction, whatever the tail current, and the slow loop then settles towards that new balance over tens of microseconds. So the output stage has to match at nanoamps as well as at 2.2 uA. The PMOS mirror (xpe, xpm) is standard-Vt, because lvt devices leak about 2 nA at fast_hot and their diode sits only 0.2 V from vdd at 3 nA while xpm sits 0.7 V from it. xpm is 1.4 um against 1.3 um for xpe, which makes up for xn2m working at a lower drain voltage than xn1m. In a DC deck of the stage alone the source then matches the sink within 1.7% with the fast tails at the three corners, and with the slow tails within 3% at typ and fast_hot and 3 to 7% at slow_cold (it was 29 to 76% too high with lvt devices). For the same reason xoff and the two tail switches are hvt devices with longer channels, which leak picoamps instead of 0.9 nA and 6.8 nA at fast_hot (see the note on the slow loop's balance).
 
 ### V_ref
 
@@ -146,8 +146,9 @@ The ring power row is judged at typ only. Of the slow_cold and fast_hot runs, on
 | typ | 564 | 6.92 | 26.4 | 22.2 |
 | slow_cold | 690 | 6.60 | 66.8 | 50.8 |
 | fast_hot | 500 | 7.08 | 31.3 | 24.7 |
+| fast_hot, standard-Vt PMOS mirror | 500 | 7.08 | 29.5 | 24.5 |
 
-The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
+The last row is the run of the present netlist (`signoff sim signoff/nascent_clock.toml vco_start --corner fast_hot`); the others are of the netlist before the change of the amplifier's PMOS mirror. The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
 
 ### Reference phase step, vco_ref_step
 
@@ -158,7 +159,26 @@ The deck holds vctrl at vdd/2 and band code 32, and clocks the sampling core fro
 | Loop open (cp_en low), fast reference | 36.0 |
 | Loop closed (cp_en high), slow reference | -2.0 |
 
+The table is of the netlist before the change of the amplifier's PMOS mirror. Runs of the present netlist (`signoff sim signoff/nascent_clock.toml vco_ref_step --corner ...`) read:
+
+| Corner | Loop open (ps) | Loop closed (ps) | Frequency step at the switch-over (%) |
+|---|---|---|---|
+| typ | 37 | -1 | +0.276 |
+| fast_hot | 35 | 0 | +0.004 |
+
+The closed-loop figure at fast_hot is under the picosecond that the deck resolves. The step at the switch-over at typ misses its 0.2%: the standard-Vt mirror moves a different charge when the tails drop, and the 21 fF on amp_d1 no longer balances it there.
+
 The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the reference loop must pass on however fast it is. The deck withholds the closed-loop figure when the open-loop one is outside 20 to 45 ps. The frequency step at the switch to the slow loop, closed against open in the window before the phase step, is +0.023% at typ.
+
+### Drift after the loop close, vco_close_drift
+
+The deck holds vctrl at vdd/2 and band code 32 like vco_ref_step, but clocks the sampling core from the same reference buffer, and raises cp_en at 2.6 us, once the fast loop and vref have settled. It reads the free-running frequency over 48 ring cycles (about four reference periods) from 40 and from 90 reference periods after the close, and gives the change between the two. A twin run with cp_en held low reads the same windows. The fast loop holds the ring there, so the twin is the known answer and must stay within 0.01%, or the figure is withheld. The limit of 0.05% is about 3 mV of vctrl over the 50 periods at Kvco = 60 MHz/V, which keeps the lock's control node within its 5 mV.
+
+CLOSE_DRIFT_TABLE
+
+### Whole circuit, lock from reset
+
+`signoff sim signoff/nascent_clock.toml lock --corner fast_hot -j 1` with the present netlist (the VCO from its schematic, the sampling core from its extracted layout) settled at cycle 143 (lock_cycles, at most 200), with a period error of 0.0016% (at most 0.05%), vctrl at 0.971 V, band code 34 and 2.12 mW. The clean-clone run of the netlist before the fix had not settled within the run at fast_hot, because vctrl crept by 1.3 mV a cycle.
 
 ### Whole circuit, lock with the band code on pins
 
@@ -197,14 +217,17 @@ The CPU seconds of each VCO bench, one thread, are below. They are user times fr
 | vco_passives, slow_cold (one swap) | 598 | 1 |
 | vco_passives, fast_hot (one swap) | 565 | 1 |
 
+With the present netlist, vco_ref_step took 18 CPU minutes at typ and 21 at fast_hot, vco_start 4 wall-clock minutes at fast_hot, and the closed run of vco_close_drift (5.55 us) 10 to 22 wall-clock minutes depending on the load, so the deck with its twin costs twice that. The whole-circuit lock at fast_hot took 34 CPU minutes.
+
 Reading every frequency over a whole reference period made a vco_sweep run end at 2.24 us instead of about 1.64 us. vco_ref_step makes four runs of 1.39 us each.
 
 ## Not run
 
 - vco_sweep at slow_cold and fast_hot themselves and at six of their eight crossings, and vco_passives at typ (both swaps). Hand-run decks of the same sweep at slow_cold transistors with low passives and at fast_hot transistors with high passives agreed with the command bench to 0.1 MHz.
-- vco_ref_step at slow_cold and fast_hot.
+- vco_ref_step at slow_cold, and vco_ref_step, vco_sweep (ripple) and vco_start at typ and slow_cold, with the present netlist.
+- vco_close_drift through `signoff sim` at fast_hot and slow_cold with the present netlist (the fast_hot figure is from a hand copy of the closed run).
 - Mismatch. The VCO rows run without it. The two-speed reference adds one hazard for mc: the amplifier's offset differs between the two speeds, so the reference current can creep by a fraction of a percent over some microseconds after the loop closes, which the sampling loop tracks.
 - vco_drift at the supply crossings, and vco_start at any crossing.
 - vco_codes (all 64 codes after the reference has settled), which no row reads.
 - Phase noise of the ring and the reference's own noise for the model.
-- The whole circuit (lock, lock_pins, mc, phase_step) with the two-speed reference.
+- The whole circuit with the present netlist, apart from the lock from reset at fast_hot (lock at typ and slow_cold, lock_pins, mc and phase_step).

@@ -22,10 +22,12 @@ In weak inversion such an error appears at the input as about 2nV_T times the fr
 
 ## Fix
 
-- xpe and xpm are standard-Vt PMOS, 1.3 and 1.4 um by 1 um. They leak a few pA at fast_hot. The wider xpm makes up for xn2m working at a lower drain voltage than xn1m, and the output stage's DC deck then matches the source to the sink within 1.7% with the fast tails and 3% with the slow ones, at all three corners and over 0.85 to 1.36 V of pbias.
+- xpe and xpm are standard-Vt PMOS, 1.3 and 1.4 um by 1 um. They leak a few pA at fast_hot. The wider xpm makes up for xn2m working at a lower drain voltage than xn1m, and the output stage's DC deck then matches the source to the sink within 1.7% with the fast tails at the three corners. With the slow tails it matches within 3% at typ and fast_hot, and within 3 to 7% at slow_cold, where the error grows as pbias rises from 0.85 to 1.0 V.
 - xoff is hvt, 0.42 by 1 um (1 pA at fast_hot instead of 0.9 nA).
 - xots1 and xots2 are hvt, 0.84 by 0.5 um, so the slow tails stay near 3.5 nA at fast_hot.
 
 ## Run
 
-vco_close_drift's closed run at fast_hot, a hand copy with the pbias currents saved: the frequency change from 40 to 90 periods after the close is +0.015% (from -0.700%), with pbias moving by 0.03 mV, and xn1m and xpm at 5.5 and 5.2 nA.
+vco_close_drift's closed run at fast_hot, a hand copy with the pbias currents saved: the frequency change from 40 to 90 periods after the close is +0.015% (from -0.700%), with pbias moving by 0.03 mV, and xn1m and xpm at 5.5 and 5.2 nA. The whole-circuit lock from reset at fast_hot then settled at cycle 143 with a period error of 0.0016%. vco_ref_step reads -1 ps at typ and 0 ps at fast_hot with the loop closed.
+
+The mirror change moved the frequency step at the switch-over (vco_close_step) from +0.023% to +0.276% at typ, against 0.2%, while fast_hot reads +0.004%. The 21 fF on amp_d1 was sized for the lvt mirror's gate charge and has to be sized again for this one, at all three corners.
