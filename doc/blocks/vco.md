@@ -174,7 +174,13 @@ The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the
 
 The deck holds vctrl at vdd/2 and band code 32 like vco_ref_step, but clocks the sampling core from the same reference buffer, and raises cp_en at 2.6 us, once the fast loop and vref have settled. It reads the free-running frequency over 48 ring cycles (about four reference periods) from 40 and from 90 reference periods after the close, and gives the change between the two. A twin run with cp_en held low reads the same windows. The fast loop holds the ring there, so the twin is the known answer and must stay within 0.01%, or the figure is withheld. The limit of 0.05% is about 3 mV of vctrl over the 50 periods at Kvco = 60 MHz/V, which keeps the lock's control node within its 5 mV.
 
-CLOSE_DRIFT_TABLE
+| Corner | Netlist before the fix, closed run (%) | Present netlist, closed run (%) |
+|---|---|---|
+| typ | -0.175 | not yet read |
+| slow_cold | not run | not yet read |
+| fast_hot | -0.700 | +0.015 |
+
+The runs before the fix are the deck's closed run alone (`signoff sim signoff/nascent_clock.toml vco_close_drift --corner ...`, before the twin was added), and the fast_hot figure of the present netlist is from a hand copy of that closed run with the currents into pbias saved. Neither made the twin, so the known answer has not been read yet with the windows that the deck now uses. An earlier reading of the fast loop from 0.9 to 2.5 us drifted +0.18% at typ and +0.20% at fast_hot, because vref was still settling by about 0.3% there, which is why the close comes at 2.6 us and the windows start 1.25 us after it.
 
 ### Whole circuit, lock from reset
 
