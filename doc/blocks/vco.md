@@ -176,11 +176,11 @@ The deck holds vctrl at vdd/2 and band code 32 like vco_ref_step, but clocks the
 
 | Corner | Netlist before the fix, closed run (%) | Present netlist, closed run (%) |
 |---|---|---|
-| typ | -0.175 | not yet read |
+| typ | -0.175 | +0.029 (twin held open +0.007) |
 | slow_cold | not run | not yet read |
 | fast_hot | -0.700 | +0.015 |
 
-The runs before the fix are the deck's closed run alone (`signoff sim signoff/nascent_clock.toml vco_close_drift --corner ...`, before the twin was added), and the fast_hot figure of the present netlist is from a hand copy of that closed run with the currents into pbias saved. Neither made the twin, so the known answer has not been read yet with the windows that the deck now uses. An earlier reading of the fast loop from 0.9 to 2.5 us drifted +0.18% at typ and +0.20% at fast_hot, because vref was still settling by about 0.3% there, which is why the close comes at 2.6 us and the windows start 1.25 us after it.
+The runs before the fix are the deck's closed run alone (`signoff sim signoff/nascent_clock.toml vco_close_drift --corner ...`, before the twin was added), and the fast_hot figure of the present netlist is from a hand copy of that closed run with the currents into pbias saved. The typ figure of the present netlist is the whole deck, twin included (32 CPU minutes), and its twin read +0.007%, inside the 0.01% that the known answer allows but with little to spare. An earlier reading of the fast loop from 0.9 to 2.5 us drifted +0.18% at typ and +0.20% at fast_hot, because vref was still settling by about 0.3% there, which is why the close comes at 2.6 us and the windows start 1.25 us after it.
 
 ### Whole circuit, lock from reset
 
@@ -231,7 +231,7 @@ Reading every frequency over a whole reference period made a vco_sweep run end a
 
 - vco_sweep at slow_cold and fast_hot themselves and at six of their eight crossings, and vco_passives at typ (both swaps). Hand-run decks of the same sweep at slow_cold transistors with low passives and at fast_hot transistors with high passives agreed with the command bench to 0.1 MHz.
 - vco_ref_step at slow_cold, and vco_ref_step, vco_sweep (ripple) and vco_start at typ and slow_cold, with the present netlist.
-- vco_close_drift through `signoff sim` at fast_hot and slow_cold with the present netlist (the fast_hot figure is from a hand copy of the closed run).
+- vco_close_drift through `signoff sim` at fast_hot and slow_cold with the present netlist (the fast_hot figure is from a hand copy of the closed run, and slow_cold has none).
 - Mismatch. The VCO rows run without it. The two-speed reference adds one hazard for mc: the amplifier's offset differs between the two speeds, so the reference current can creep by a fraction of a percent over some microseconds after the loop closes, which the sampling loop tracks.
 - vco_drift at the supply crossings, and vco_start at any crossing.
 - vco_codes (all 64 codes after the reference has settled), which no row reads.
