@@ -146,9 +146,10 @@ The ring power row is judged at typ only. Of the slow_cold and fast_hot runs, on
 | typ | 564 | 6.92 | 26.4 | 22.2 |
 | slow_cold | 690 | 6.60 | 66.8 | 50.8 |
 | fast_hot | 500 | 7.08 | 31.3 | 24.7 |
+| typ, standard-Vt PMOS mirror | 564 | 6.94 | 27.1 | 22.0 |
 | fast_hot, standard-Vt PMOS mirror | 500 | 7.08 | 29.5 | 24.5 |
 
-The last row is the run of the present netlist (`signoff sim signoff/nascent_clock.toml vco_start --corner fast_hot`); the others are of the netlist before the change of the amplifier's PMOS mirror. The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
+The last two rows are runs of the present netlist (`signoff sim signoff/nascent_clock.toml vco_start --corner ...`); the others are of the netlist before the change of the amplifier's PMOS mirror. The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
 
 ### Reference phase step, vco_ref_step
 
@@ -223,14 +224,14 @@ The CPU seconds of each VCO bench, one thread, are below. They are user times fr
 | vco_passives, slow_cold (one swap) | 598 | 1 |
 | vco_passives, fast_hot (one swap) | 565 | 1 |
 
-With the present netlist, vco_ref_step took 18 CPU minutes at typ and 21 at fast_hot, vco_start 4 wall-clock minutes at fast_hot, and the closed run of vco_close_drift (5.55 us) 10 to 22 wall-clock minutes depending on the load, so the deck with its twin costs twice that. The whole-circuit lock at fast_hot took 34 CPU minutes.
+With the present netlist, vco_ref_step took 18 CPU minutes at typ and 21 at fast_hot, vco_start 4 wall-clock minutes at typ and at fast_hot, and the closed run of vco_close_drift (5.55 us) 10 to 22 wall-clock minutes depending on the load, so the deck with its twin costs twice that. The whole-circuit lock at fast_hot took 34 CPU minutes.
 
 Reading every frequency over a whole reference period made a vco_sweep run end at 2.24 us instead of about 1.64 us. vco_ref_step makes four runs of 1.39 us each.
 
 ## Not run
 
 - vco_sweep at slow_cold and fast_hot themselves and at six of their eight crossings, and vco_passives at typ (both swaps). Hand-run decks of the same sweep at slow_cold transistors with low passives and at fast_hot transistors with high passives agreed with the command bench to 0.1 MHz.
-- vco_ref_step at slow_cold, and vco_ref_step, vco_sweep (ripple) and vco_start at typ and slow_cold, with the present netlist.
+- With the present netlist, vco_ref_step and vco_start at slow_cold, and vco_sweep (ripple) at every corner.
 - vco_close_drift through `signoff sim` at fast_hot and slow_cold with the present netlist (the fast_hot figure is from a hand copy of the closed run, and slow_cold has none).
 - Mismatch. The VCO rows run without it. The two-speed reference adds one hazard for mc: the amplifier's offset differs between the two speeds, so the reference current can creep by a fraction of a percent over some microseconds after the loop closes, which the sampling loop tracks.
 - vco_drift at the supply crossings, and vco_start at any crossing.
