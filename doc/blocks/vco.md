@@ -175,6 +175,8 @@ The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the
 
 The deck holds vctrl at vdd/2 and band code 32 like vco_ref_step, but clocks the sampling core from the same reference buffer, and raises cp_en at 2.6 us, once the fast loop and vref have settled. It reads the free-running frequency over 48 ring cycles (about four reference periods) from 40 and from 90 reference periods after the close, and gives the change between the two. A twin run with cp_en held low reads the same windows. The fast loop holds the ring there, so the twin is the known answer and must stay within 0.01%, or the figure is withheld. The limit of 0.05% is about 3 mV of vctrl over the 50 periods at Kvco = 60 MHz/V, which keeps the lock's control node within its 5 mV.
 
+The deck costs about 30 CPU minutes a corner, so it is run by hand and has no row in CI. The lock from reset holds the same drift in CI at every corner, because reset_to_lock needs the control node within 5 mV of its final value.
+
 | Corner | Netlist before the fix, closed run (%) | Present netlist, closed run (%) |
 |---|---|---|
 | typ | -0.175 | +0.029 (twin held open +0.007) |

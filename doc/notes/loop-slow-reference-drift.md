@@ -11,24 +11,22 @@ against 131 with the reference at full speed.
 
 ## Cause
 
-Once cp_en rises, the reference's loop amplifier runs on about 3 nA a side. At 85 C and
-fast transistors the junction and off-state leakage on pbias is of the same order, so the
-slowed amplifier no longer holds pbias, and the ring current walks away from
-C_ref * V_ref * f_ref until the amplifier's error is large enough to balance the leakage.
-The sampling loop tracks the walk, so the period stays locked while vctrl follows it.
-The close-step row (vco_close_step) is read at typ only, where the leakage is small.
+The first reading put it down to leakage on pbias at 85 C. Runs of the VCO alone showed
+that leakage was the smaller part: the slowed amplifier's output mirrors, lvt PMOS at a
+few nanoamps, sourced 34 to 76% more than they sank, so the slow loop's balance sat 20 to
+50 mV of the sampled voltage away from the fast loop's, and pbias walked towards it once
+cp_en rose. The note on the slow reference's balance has the currents and the DC runs.
 
 The same run's mc at fast_hot read a spur of -37.7 dBc in mismatch sample 2 (against -40),
 with 11 mV of 32 MHz ripple on vctrl and a pull-in Kvco of 15 MHz/V, so that sample's loop
-was not at rest in its spur window either. We have not shown by a run that the drift is
-the cause there.
+was not at rest in its spur window either.
 
-## Fix, not yet made
+## Fix
 
-The slow mode needs more current than the leakage at fast_hot (tens of nA, a decade
-rather than two below the fast mode), with the feedforward row (vco_ref_step) checked
-again, or a hold of pbias on a larger capacitor instead of a starved amplifier. Until
-then reset_to_lock stays on signoff/pending at fast_hot.
+The output mirror is standard-Vt PMOS and the switches that leaked are hvt (see the note
+on the slow reference's balance). The whole-circuit lock from reset at fast_hot then read
+143 cycles and a period error of 0.0016% (`signoff sim signoff/nascent_clock.toml lock
+--corner fast_hot`).
 
 The same run showed that lock's run had become too short to fail: trimmed to 6.4 us, a
 run with no lock read its own length of 195 cycles, inside the 200 allowed. lock is back
