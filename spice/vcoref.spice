@@ -167,9 +167,10 @@ xo1 amp_d1 cs amp_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 p
 xo2 amp_d2 vref amp_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xn1 amp_d1 amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2 amp_d2 amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 21 fF balances the PMOS mirror's extra charge at the switch-over, which
-* otherwise stepped the ring by -0.98% at the loop close
-xcomp amp_d1 vss sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+* 15 fF balances the output mirror's charge at the switch-over, which
+* otherwise steps the ring at the loop close (typ: +0.28% at 21 fF, +0.17% at
+* 18 fF, +0.07% at 15 fF)
+xcomp amp_d1 vss sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7
 xn1m pbias amp_d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2m amp_e amp_d2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Standard-Vt PMOS mirror. The lvt pair leaked about 2 nA at fast_hot and, at

@@ -31,7 +31,7 @@ The reference loop measures the ring current over each reference period, so it a
 
 So the amplifier's two 2.2 uA tails pass through PMOS switches that cp_en opens, and a stack of four 0.42 x 20 um devices on each side stays on. With cp_en high the tails fall to about 3 nA, the input pair goes deep into weak inversion, and 1/Gm becomes about 2nV_T/I_tail, some 30 Mohm, against 175 kohm with the fast tails. Both tails switch together, so nothing reaches pbias differentially, and the degeneration carries no current at balance, so the balance point does not move.
 
-The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A 21 fF MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. It cut the frequency step at the switch-over from -0.98% to +0.02% at typ.
+The sink into pbias is one NMOS mirror from the input branch, but the source is an NMOS and then a PMOS mirror. When the tails drop, the PMOS mirror's gate (amp_e) has to rise a few hundred millivolts before its current follows, and meanwhile the source delivers about 6 fC too much, nearly 2 mV on pbias. A MIM on amp_d1, the sink mirror's gate, delays the sink by the same charge. At 21 fF it cut the frequency step at the switch-over from -0.98% to +0.02% at typ with the first, lvt mirror, and the standard-Vt mirror now takes 15 fF (see below).
 
 In weak inversion any error between the sink and the source appears at the input as about 2nV_T times its fraction, whatever the tail current, and the slow loop then settles towards that new balance over tens of microseconds. So the output stage has to match at nanoamps as well as at 2.2 uA. The PMOS mirror (xpe, xpm) is standard-Vt, because lvt devices leak about 2 nA at fast_hot and their diode sits only 0.2 V from vdd at 3 nA while xpm sits 0.7 V from it. xpm is 1.4 um against 1.3 um for xpe, which makes up for xn2m working at a lower drain voltage than xn1m. In a DC deck of the stage alone the source then matches the sink within 1.7% with the fast tails at the three corners, and with the slow tails within 3% at typ and fast_hot and 3 to 7% at slow_cold (it was 29 to 76% too high with lvt devices). For the same reason xoff and the two tail switches are hvt devices with longer channels, which leak picoamps instead of 0.9 nA and 6.8 nA at fast_hot (see the note on the slow loop's balance).
 
@@ -164,10 +164,12 @@ The table is of the netlist before the change of the amplifier's PMOS mirror. Ru
 
 | Corner | Loop open (ps) | Loop closed (ps) | Frequency step at the switch-over (%) |
 |---|---|---|---|
-| typ | 37 | -1 | +0.276 |
-| fast_hot | 35 | 0 | +0.004 |
+| typ, xcomp 21 fF | 37 | -1 | +0.276 |
+| typ, xcomp 18 fF | 32 | -4 | +0.174 |
+| typ, xcomp 15 fF (present netlist) | 37 | -1 | +0.075 |
+| fast_hot, xcomp 21 fF | 35 | 0 | +0.004 |
 
-The closed-loop figure at fast_hot is under the picosecond that the deck resolves. The step at the switch-over at typ misses its 0.2%: the standard-Vt mirror moves a different charge when the tails drop, and the 21 fF on amp_d1 no longer balances it there.
+The closed-loop figure at fast_hot is under the picosecond that the deck resolves. With 21 fF on amp_d1 the step at the switch-over at typ missed its 0.2%, because the standard-Vt mirror moves a different charge when the tails drop. We cut xcomp to 15 fF, which reads +0.075% at typ. The -4 ps at 18 fF, between two readings of -1 ps, shows that the closed-loop figure carries a few picoseconds of reading noise. At 15 fF we have not run fast_hot or slow_cold; at fast_hot, where 21 fF read +0.004%, the smaller capacitor may move the step towards -0.2%, and the lock from reset in CI is the check there.
 
 The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the reference loop must pass on however fast it is. The deck withholds the closed-loop figure when the open-loop one is outside 20 to 45 ps. The frequency step at the switch to the slow loop, closed against open in the window before the phase step, is +0.023% at typ.
 
@@ -213,7 +215,7 @@ At 18 MHz the ring's swing is too small for the level shifter, so clk_out does n
 | MIM instances | 24 |
 | MIM area (C_ref 346 um2, hold 1037 um2, bank about 310 um2, the rest 510 um2) | about 2200 um2 |
 
-The two-speed reference added ten devices (two tail switches and two stacks of four slow tails) and one 21 fF MIM. We did not find devices to remove in this revision. The slow tails' nodes move only at the reference rate, and the tail switches move once.
+The two-speed reference added ten devices (two tail switches and two stacks of four slow tails) and one MIM (now 15 fF). We did not find devices to remove in this revision. The slow tails' nodes move only at the reference rate, and the tail switches move once.
 
 The CPU seconds of each VCO bench, one thread, are below. They are user times from `signoff sim` of the final netlists on a machine shared with other jobs. The previous revision's table gave 138 s for a vco_sweep run at typ from another machine and load, so the two are not comparable.
 
