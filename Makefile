@@ -35,8 +35,19 @@ test: build
 # every configuration, each to its own verdict
 CONFIGS := signoff/sscore.toml signoff/nascent_clock.toml
 
+# The configurations run side by side, each into its own log, which is printed once both
+# have ended, so that each verdict stays the last line of its own output.
 signoff: build
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > $(BUILD)/logs/signoff-$$name.log 2>&1; echo $$? > $(BUILD)/logs/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    cat $(BUILD)/logs/signoff-$$name.log; \
+	    [ "$$(cat $(BUILD)/logs/signoff-$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending (open items, each with its reason):"

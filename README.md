@@ -147,7 +147,8 @@ on signoff/pending, which lists each open item with its reason.
 Both commands below do all of the set-up: they install the Python packages of
 requirements.txt, compile the band-search logic for d_cosim and build the core's GDS.
 
-Run the sign-off (the core's own configuration, then the whole IP):
+Run the sign-off (the core's own configuration and the whole IP side by side, each log
+printed once both have ended):
 
     make signoff
 
