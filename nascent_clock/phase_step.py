@@ -1,10 +1,10 @@
-"""Phase-step bench: the band code nearest 384 MHz, a lock at that code, then a 50 ps reference step.
+"""Phase-step bench: a lock at the band code nearest 384 MHz, then a 50 ps reference step.
 
-The sign-off tool runs this as a command bench at each corner. Both decks are the plain
-ones in benches/ under the corner's models and cells. The code comes from the VCO's own
-sweep (a VCO run of about 3 us) rather than from a whole-circuit search from reset, which
-costs 4.4 us of the whole circuit. The search's rule can pick the code one away from the
-nearest, and the loop pulls in from either.
+The sign-off tool runs this as a command bench at each corner, on the plain deck
+benches/phase_step.sp under the corner's models and cells. The code of each corner is
+the one the VCO's own sweep (vco_sweep) prints as code_384, rather than one found in the
+run, because a whole-circuit search costs 4.4 us and even the VCO sweep 12 minutes a
+corner. A code that no longer suits the VCO fails the lock check before the step.
 """
 
 import os
@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 COMPILED = ROOT / "build" / "rtl" / "bandsearch.vvp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# code_384 of vco_sweep at each locked corner (clean-clone sign-off of commit f20bd3a)
+BAND_CODES = {"typ": 33, "slow_cold": 29, "fast_hot": 32}
 
 
 class SimulationError(RuntimeError):
@@ -67,18 +70,11 @@ def ngspice(folder, name, text):
     return done.stdout
 
 
-def sweep_code(text):
-    """The code nearest 384 MHz that the VCO sweep printed."""
-    found = re.findall(r"(?m)^code_384\s*=\s*(\S+)\s*$", text)
-    if len(found) != 1:
-        raise measure.MeasurementError(f"the VCO sweep printed code_384 {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = float("nan")
-    if not 0 <= value <= 63 or value != round(value):
-        raise measure.MeasurementError(f"the VCO sweep printed code_384 = {found[0]}")
-    return int(value)
+def corner_code(corner):
+    """The band code that phase_step forces at a corner."""
+    if corner not in BAND_CODES:
+        raise measure.MeasurementError(f"phase_step has no band code for the corner {corner}")
+    return BAND_CODES[corner]
 
 
 def step_figures(run, step_cycle, step_s):
@@ -111,7 +107,7 @@ def main():
         link = folder / "bandsearch.vvp"
         link.unlink(missing_ok=True)
         link.symlink_to(COMPILED)
-        code = sweep_code(ngspice(folder, "vco_sweep", deck("vco_sweep.sp", header, netlist, {})))
+        code = corner_code(os.environ["SIGNOFF_CORNER"])
         ngspice(folder, "phase_step", deck("phase_step.sp", header, netlist, {"band_code": code}))
         run = loop.Run(folder / "phase_step.raw", vdd)
         if run.band_code() != code:

@@ -66,14 +66,11 @@ def test_deck_with_an_unknown_parameter_fails():
         phase_step.deck("phase_step.sp", "HEADER", "NETLIST", {"no_such_parameter": 1})
 
 
-def test_sweep_code_reads_the_printed_code():
-    printed = "f0_mhz = 487.4\ncode_384 = 33\nf_code_384_mhz = 383.2\n"
-    assert phase_step.sweep_code(printed) == 33
-    assert phase_step.sweep_code(printed.replace("= 33", "= 7")) == 7
+def test_each_locked_corner_has_a_code():
+    assert phase_step.corner_code("typ") == 33
+    assert {phase_step.corner_code(name) for name in ("slow_cold", "fast_hot")} <= set(range(64))
 
 
-@pytest.mark.parametrize("printed", ["f0_mhz = 487.4\n", "code_384 = 33\ncode_384 = 34\n", "code_384 = 33.5\n",
-                                     "code_384 = 64\n", "code_384 = nan\n"])
-def test_sweep_code_without_one_whole_code_fails(printed):
+def test_a_corner_without_a_code_fails():
     with pytest.raises(measure.MeasurementError):
-        phase_step.sweep_code(printed)
+        phase_step.corner_code("slow_hot")
