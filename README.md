@@ -34,42 +34,42 @@ is described in doc/blocks/.
 
 ## Results
 
-The figures below come from the clean-clone run of commit 9c7b1a8 through `.ci/run` on
-2026-12-21 (`signoff run signoff/nascent_clock.toml`, 8 cores). Every whole-circuit bench
-simulates the sampling core from its extracted layout (capacitance only) and every other
-block from its schematic, in ngspice with the kit's models. Rows in bold miss their limit
-and stand on signoff/pending with the reason. The block benches' own rows are in
-signoff/blocks/ and the figures in doc/blocks/.
+The figures below come from the clean-clone run of commit f20bd3a through `.ci/run` on
+2026-12-21 (`signoff run signoff/nascent_clock.toml`, 8 cores, nothing else running).
+Every whole-circuit bench simulates the sampling core from its extracted layout
+(capacitance only) and every other block from its schematic, in ngspice with the kit's
+models. Rows in bold miss their limit and stand on signoff/pending with the reason. The
+block benches' own rows are in signoff/blocks/ and their figures in doc/blocks/.
 
 | Figure (row) | Limit | typ | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| Lock at the band code on pins (lock_typ), period error | at most 0.05 % | 0.0016 | | | lock_pins |
-| Lock from reset (lock_all), period error | at most 0.05 % | 0.0011 | 0.0010 | 0.0018 | lock |
-| Reset to lock, search included (reset_to_lock) | at most 200 cycles | 166 | 147 | **no lock in 195** | lock |
-| Band code found by the search | | 34 | 28 | 34 | lock |
+| Lock at the band code on pins (lock_typ), period error | at most 0.05 % | 0.00055 | | | lock_pins |
+| Lock from reset (lock_all), period error | at most 0.05 % | 0.00087 | 0.00113 | 0.00097 | lock |
+| Reset to lock, search included (reset_to_lock) | at most 200 cycles | 144 | 144 | 147 | lock |
+| Band code found by the search | | 34 | 29 | 34 | lock |
 | Locked power (power) | at most 2.5 mW | 1.60 | | | lock |
-| Residual after the search, 3 mismatch samples (residual) | -8 to 8 MHz | -2.59 to 0.65 | -2.01 to 1.95 | -2.83 to 0.14 | mc |
-| Reference spur, 3 mismatch samples (spur) | at most -40 dBc | -42.5 to -41.4 | -48.7 to -46.9 | **-37.7 to -40.1** | mc |
+| Residual after the search, 3 mismatch samples (residual) | -8 to 8 MHz | -2.59 to -0.64 | -1.17 to 3.12 | -3.11 to -0.01 | mc |
+| Reference spur, 3 mismatch samples (spur) | at most -40 dBc | -41.8 to -41.2 | -51.4 to -46.6 | -41.3 to -40.6 | mc |
+| 50 ps phase step, settling to 2 % (step_settle) | at most 20 cycles | **no figure** | **no figure** | **no figure** | phase_step |
+| 50 ps phase step, overshoot (step_overshoot) | at most 30 % | **no figure** | **no figure** | **no figure** | phase_step |
 | Reference buffer loop, phase margin (refbuf_stability) | at least 60 deg | 93.6 | 91.9 | 95.6 | stability |
 | Isolation inverter loop, phase margin (isoinv_stability) | at least 60 deg | 126.2 | 123.1 | 130.2 | stability |
-| Reference buffer bias within 1 % after the ramp (refbuf_startup) | locked limit | 133 ns | 165 ns | 101 ns | startup |
-| Isolation inverter bias within 1 % after the ramp (isoinv_startup) | locked limit | 0 ns | 0 ns | 0 ns | startup |
+| Reference buffer bias settled after the ramp (refbuf_startup) | at most 250 ns | 133 | 165 | 101 | startup |
+| Isolation inverter bias settled after the ramp (isoinv_startup) | at most 250 ns | 0 | 0 | 0 | startup |
 
-At fast_hot the lock from reset locked its period by cycle 150, but vctrl kept creeping
-by 1.3 mV a cycle to the end of the run, so the control node never settled. The lock
-run had been trimmed to 6.4 us in that commit, which let a run with no lock read its own
-length (195 cycles) as a pass; lock runs 7.07 us again, so that such a run reads 216.
-The cause is the VCO reference's slow mode, which loses its hold on the ring current to
-leakage at 85 C (see the note on the slowed reference's drift). The same mode is what
-removes the reference's feedforward of a phase step (vco_ref_step at typ: 36 ps of ring
-phase at full speed, -2 ps slowed).
+The lock from reset now settles at every corner. In the run before (commit 9c7b1a8) the
+control node at fast_hot crept by 1.3 mV a cycle after the period had locked, because the
+VCO reference's slowed amplifier balanced 20 to 50 mV away from its fast balance (its lvt
+output mirror at a few nanoamps, and two leaking switches). The mirror is now standard-Vt
+and the switches hvt (see the note on the slow reference's balance), and the spur at
+fast_hot, which read -37.7 dBc in one mismatch sample then, reads -40.6 dBc at worst.
 
-The 50 ps phase step read, in the same run, 29.5% of overshoot at slow_cold (code 28,
-limit 30%) with a final shift of 50.97 ps, but it had not settled within 2% in the 44
-cycles after the step (settle_cycles 39, step_settled 0, limit 20). At typ the bench gave
-no figure, because the output drifted 0.28 ps over the 8 cycles before the step (at most
-0.2), the slowed reference's creep again. At fast_hot the same check read 2.54 ps. The step rows stand
-on signoff/pending.
+The phase step gave no figure at any corner. The bench reads the step only when the
+output has drifted by under 0.2 ps over the 8 cycles before it, and it drifted 0.32 ps at
+typ, 0.25 ps at slow_cold and 0.34 ps at fast_hot. Read by hand without that check, the
+response peaked at 63.8, 64.8 and 64.6 ps and stood at 52.2 ps 44 cycles after the step,
+still creeping by about 0.04 ps a cycle, so the step rows would miss in any case. The
+three step rows stand on signoff/pending.
 
 The VCO's band plan, drift and start-up rows, and the sampling core's rows, are given
 with their runs in doc/blocks/vco.md and doc/blocks/sscore.md. The crossings of process
@@ -93,49 +93,65 @@ doc/blocks/sscore_layout.md describes the floorplan and the matching.
 ## CI time
 
 CI does not fit in the hour we aimed for. The table gives each bench's wall-clock
-minutes in the clean-clone run of commit 9c7b1a8 through `.ci/run` (an empty HOME, 8
-cores, every core busy), read from the run folders' file times 82 minutes after the run
-started, when it was still going: phase_step was half done and the VCO's benches had not
-started. Each run is one ngspice on one thread, so its wall time is at least its CPU time.
-The sampling core's own configuration (signoff/sscore.toml) took about 4 minutes and
-ended SIGNOFF PASS. The whole-circuit benches dominate: one simulated microsecond of
-the whole IP costs about 4 CPU minutes at 50 ps steps and 8 to 10 at 20 ps on this
-machine when every core is busy.
+minutes in the clean-clone run of commit f20bd3a through `.ci/run` (an empty HOME, 8
+cores, nothing else running), read from the run folders' file times. Each run is one
+ngspice on one thread, so its wall time is at least its CPU time. The whole `.ci/run` took
+125 minutes, over the two hours that CI allows: about 7 for the set-up, the tests and the
+sampling core's own configuration, then 118 for the whole IP. With every core busy, one simulated microsecond of the
+whole circuit costs about 5.7 minutes at 50 ps steps (mc: 5.8 us in 33 minutes), against
+about 3.3 on a quiet machine.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| mc | 9 | 316 | 43 |
-| lock | 3 | 133 | 45 |
-| lock_pins | 1 | 18 | 18 |
-| pulse_crossing | 8 of 15 | 37 | 7 |
-| refbuf_timing | 3 | 3 | 1 |
-| startup | 3 | 1 | 0.5 |
-| stability | 3 | 0.5 | 0.2 |
-| phase_step | 3 | band search 22 each; the step runs were still going | |
-| vco_sweep, vco_passives, vco_drift, vco_start, vco_ref_step | | not started yet; vco_sweep took about 8 CPU minutes a run in the VCO's own runs, and it runs at 15 points | |
+| mc | 9 | 293 | 33 |
+| phase_step (12-minute VCO sweep, then the step) | 3 | 168 | 58 |
+| vco_sweep | 15 | 129 | 13 |
+| lock | 3 | 118 | 40 |
+| pulse_crossing | 12 | 68 | 6 |
+| vco_passives | 3 | 37 | 18 |
+| vco_drift | 3 | 21 | 8 |
+| lock_pins | 1 | 15 | 15 |
+| vco_ref_step | 1 | 13 | 13 |
+| vco_start | 3 | 12 | 4 |
+| sscore_pulse, sampler_sweep, refbuf_timing, sscore_dc | 12 | 12 | 1 |
+| startup, stability, prescaler_div, lpf_preset | 12 | 1 | 0.3 |
+| All | 79 | 889 | |
 
-The whole-circuit decks take their largest time step as a parameter. lock, lock_pins and
-mc take 50 ps steps and keep ngspice's usual trtol of 7 (`set xtrtol=7`), which the XSPICE
-bridges would otherwise cut to 1 for the whole circuit. phase_step keeps 20 ps and trtol 1
-for the step itself, and finds its band code in a separate 50 ps run of the search with
-the loop held open. These are the side-by-side runs at typ (commit 22f8f8a, the VCO before
-its two-speed reference):
+Since that run, two changes shorten the wall time without changing any figure that a row
+reads: `make signoff` runs the two configurations side by side, and the VCO's long
+benches come before the short block benches in the order of the rows, so that the short
+ones fill the cores at the end. phase_step now forces at each corner the code that
+vco_sweep printed as nearest 384 MHz (33, 29 and 32), which saves its 12-minute VCO sweep
+a corner; that run found its codes with the sweep itself. Scheduling that run's minutes
+in the new order on 8 cores gives about 109 minutes for the whole IP, still near the
+two hours with the set-up, and nothing of it has been run as a whole yet.
 
-| Run | Step, trtol | Figure | CPU minutes |
+What we cut and how each cut was checked:
+
+| Cut | Check |
+|---|---|
+| phase_step: no whole-circuit band search (4.4 us a corner) | the code is the VCO sweep's nearest to 384 MHz; the bench fails if the loop is not locked before the step |
+| Block benches: larger steps and shorter spans (pulse_crossing, sscore_pulse, sampler_sweep, refbuf_timing) | side-by-side runs at two corners, every figure within a tenth of its margin (the document on block bench cost) |
+| lock, lock_pins and mc: 50 ps steps, trtol 7 | lock_pins at typ against 10 ps and trtol 1 (below) |
+| Device bypass (`.option bypass=1`) | tried and dropped: 22% faster, but lock_pins then did not lock (the note on device bypass) |
+| vco_close_drift, 30 CPU minutes a corner | run by hand; lock's reset_to_lock holds the same drift in CI |
+
+The side-by-side runs of lock_pins at typ, band code 33, 2.75 us (circuit of commit 9c7b1a8):
+
+| Step, trtol | Period error | vctrl | CPU minutes |
 |---|---|---|---|
-| lock_pins at code 29, 3.75 us | 20 ps, 1 | period error 0.00036%, vctrl 0.923 V | 32 |
-| lock_pins at code 29, 3.75 us | 50 ps, 7 | period error 0.00010%, vctrl 0.934 V | about 14 |
-| mc, 2 mismatch samples, 6.3 us | 20 ps, 1 | did not finish within its 55 minutes | |
-| mc, 2 mismatch samples, 6.3 us | 50 ps, 1 | residual -2.89 and 0.69 MHz, spur -41.9 and -41.0 dBc, codes 19 and 32 | about 52 |
-| mc, 2 mismatch samples, 6.3 us | 50 ps, 7 | residual -2.08 and -0.21 MHz, spur -42.4 and -41.8 dBc, codes 18 and 33 | about 26 |
-| 0.6 us of lock_pins (profile) | 20 ps, 1 / 20 ps, 7 / 50 ps, 7 / 100 ps, 7 | 31,710 / 30,025 / 12,191 / 7,136 time points | 4.2 / 3.7 / 1.5 / 1.2 |
+| 10 ps, 1 | 0.00043 % | 0.912 V | 46 |
+| 50 ps, 7 (the CI setting) | 0.0016 % | 0.924 V | about 15 |
+| 100 ps, 7 | 0.0028 % | 0.964 V | 9 |
 
-lock_pins agrees to far better than a tenth of its 0.05% margin. mc does not show the same
-agreement: its 20 ps run could not finish, and between trtol 1 and 7 at 50 ps the search
-picked codes one apart for the same samples, which moves the residual by 0.8 to 0.9 MHz
-(a tenth of its margin is 0.8 MHz) and the spur by 0.5 to 0.8 dB. We have made no 10 ps
-run of this circuit (the first cut's stopped at 1.97 us with a time step too small in an
-XSPICE bridge). This stays on signoff/pending as whole_circuit_step_size.
+The period error agrees at 50 ps to far better than a tenth of its 0.05 % margin. vctrl
+moves by 13 mV at 50 ps, about 0.8 MHz of free-running frequency at 60 MHz/V, which is a
+tenth of the residual's 8 MHz margin, and by 52 mV at 100 ps, which is why CI stays at
+50 ps. mc's 10 ps run of the same circuit stopped at 1.97 us with a time step too small
+in an XSPICE bridge, as the first cut's did, so mc and lock at 50 ps are not checked
+against 10 ps. This stays on signoff/pending as whole_circuit_step_size. Cutting CI to
+the hour needs a circuit that is cheaper to simulate: the VCO alone is 178 of the 364
+transistors, and the timing logic of its reference about 60 of them.
 
 ## Use
 

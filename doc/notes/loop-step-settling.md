@@ -45,3 +45,12 @@ step_settled 0). At typ and fast_hot the bench refused a figure, since the outpu
 the 8 quiet cycles. Both follow the slowed reference's creep (see the note on the slowed
 reference's drift), which keeps moving the lock point by a fraction of a picosecond a
 cycle, while the 2% band is 1 ps. step_settle and step_overshoot stay on signoff/pending.
+
+With the slow reference's mirror mended (commit f20bd3a, clean-clone run), the drift
+before the step fell to 0.32 ps at typ, 0.25 ps at slow_cold and 0.34 ps at fast_hot over
+the 8 cycles, still over the 0.2 ps the reading allows, so the bench gave no figure. Read
+by hand without that check, the response peaked at 63.8, 64.8 and 64.6 ps (28 to 30%) and
+stood at 52.2 ps 44 cycles after the step, creeping on by about 0.04 ps a cycle at every
+corner. The creep is no longer the reference's walk at the switch-over, which the VCO
+alone now holds within 0.03% over 50 cycles at typ. Its source, and the 2 ps excess of the
+final shift, are not found yet.
