@@ -31,3 +31,5 @@ In weak inversion such an error appears at the input as about 2nV_T times the fr
 vco_close_drift's closed run at fast_hot, a hand copy with the pbias currents saved: the frequency change from 40 to 90 periods after the close is +0.015% (from -0.700%), with pbias moving by 0.03 mV, and xn1m and xpm at 5.5 and 5.2 nA. The whole-circuit lock from reset at fast_hot then settled at cycle 143 with a period error of 0.0016%. vco_ref_step reads -1 ps at typ and 0 ps at fast_hot with the loop closed.
 
 The mirror change moved the frequency step at the switch-over (vco_close_step) from +0.023% to +0.276% at typ, against 0.2%, while fast_hot reads +0.004%. The 21 fF on amp_d1 was sized for the lvt mirror's gate charge and has to be sized again for this one, at all three corners.
+
+The capacitor was then sized again at typ only (vco_ref_step through `signoff sim`): 18 fF read +0.174% and 15 fF +0.075%, with the closed-loop step at -4 and -1 ps, and 15 fF was kept. The clean-clone sign-off of commit f20bd3a read the switch-over step within its 0.2% at typ and locked from reset in 144, 144 and 147 cycles at the three corners. slow_cold and fast_hot have no vco_close_step reading at 15 fF.
