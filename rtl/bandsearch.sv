@@ -85,12 +85,15 @@ module bandsearch (
             window    <= 1'b0;
         end else if (run) begin
             case (state)
-                // A forced code waits too, so the loop never closes on an unsettled VCO reference.
-                WAIT:
+                // A forced code waits too, so the loop never closes on an unsettled VCO
+                // reference. It is applied from the first cycle of the wait, so that no
+                // band change coincides with the switch to the slowed reference.
+                WAIT: begin
+                    if (band_force)
+                        code <= band_in;
                     if (cycle == WAIT_CYCLES - 1) begin
                         cycle <= '0;
                         if (band_force) begin
-                            code <= band_in;
                             if (open_loop) state <= HOLD;
                             else           state <= CLOSED;
                         end else begin
@@ -99,6 +102,7 @@ module bandsearch (
                         end
                     end else
                         cycle <= cycle + 1'b1;
+                end
 
                 SETTLE: begin
                     window <= 1'b1;

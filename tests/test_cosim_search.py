@@ -19,7 +19,8 @@ def product_models():
     return [card.replace("$ROOT/build/rtl/bandsearch.vvp", "./bandsearch.vvp") for card in cards]
 
 
-def search(tmp_path, fcode0, fstep, force=0, code_level=0):
+def run_search(tmp_path, fcode0, fstep, force=0, code_level=0):
+    """The figures that the case prints: done_cycles, code and, where a band bit rose, band_cycles."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     if not COMPILED.exists():
@@ -31,10 +32,16 @@ def search(tmp_path, fcode0, fstep, force=0, code_level=0):
                         f".param fcode0={fcode0} fstep={fstep} force={force} code_level={code_level}")
     (tmp_path / "search.cir").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "search.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    values = dict(re.findall(r"(?m)^(done_cycles|code) = (\S+)", done.stdout))
-    if len(values) != 2:
+    values = {name: float(value) for name, value in
+              re.findall(r"(?m)^(done_cycles|code|band_cycles) = (\S+)", done.stdout)}
+    if "done_cycles" not in values or "code" not in values:
         raise AssertionError(f"ngspice printed no result:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-    return float(values["done_cycles"]), round(float(values["code"]))
+    return values
+
+
+def search(tmp_path, fcode0, fstep, force=0, code_level=0):
+    values = run_search(tmp_path, fcode0, fstep, force, code_level)
+    return values["done_cycles"], round(values["code"])
 
 
 # rst_n rises at 300 ns, in cycle 9. The reset synchroniser samples it at edge 10 and
@@ -55,3 +62,10 @@ def test_a_forced_code_closes_the_loop_after_the_wait(tmp_path, code_level, expe
     done_cycles, code = search(tmp_path, 420e6, 1.0e6, force=1, code_level=code_level)
     assert 11 + 16 <= done_cycles < 11 + 16 + 1
     assert code == expected
+
+
+def test_a_forced_code_is_on_the_band_pins_from_the_start_of_the_wait(tmp_path):
+    values = run_search(tmp_path, 420e6, 1.0e6, force=1, code_level=1)
+    assert round(values["code"]) == 63
+    assert 11 <= values.get("band_cycles", -1) < 11 + 2
+    assert 11 + 16 <= values["done_cycles"] < 11 + 16 + 1

@@ -28,5 +28,8 @@ let done_cycles = t_done/31.25n
 let code = (v(b5)[length(time)-1] * 32 + v(b4)[length(time)-1] * 16 + v(b3)[length(time)-1] * 8 + v(b2)[length(time)-1] * 4 + v(b1)[length(time)-1] * 2 + v(b0)[length(time)-1]) / v(vdd)[length(time)-1]
 echo "done_cycles = $&done_cycles"
 echo "code = $&code"
+meas tran t_band when v(b0)={vdd/2} rise=1
+let band_cycles = t_band/31.25n
+echo "band_cycles = $&band_cycles"
 .endc
 .end

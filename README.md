@@ -124,7 +124,8 @@ ones fill the cores at the end. phase_step now forces at each corner the code th
 vco_sweep printed as nearest 384 MHz (33, 29 and 32), which saves its 12-minute VCO sweep
 a corner; that run found its codes with the sweep itself. Scheduling that run's minutes
 in the new order on 8 cores gives about 109 minutes for the whole IP, still near the
-two hours with the set-up, and nothing of it has been run as a whole yet.
+two hours with the set-up. The landing CI of commit 2224a88, the first with these
+changes, took 5842 s (97 minutes) in all.
 
 What we cut and how each cut was checked:
 
@@ -149,7 +150,22 @@ moves by 13 mV at 50 ps, about 0.8 MHz of free-running frequency at 60 MHz/V, wh
 tenth of the residual's 8 MHz margin, and by 52 mV at 100 ps, which is why CI stays at
 50 ps. mc's 10 ps run of the same circuit stopped at 1.97 us with a time step too small
 in an XSPICE bridge, as the first cut's did, so mc and lock at 50 ps are not checked
-against 10 ps. This stays on signoff/pending as whole_circuit_step_size. Cutting CI to
+against 10 ps. This stays on signoff/pending as whole_circuit_step_size.
+
+phase_step keeps 20 ps steps with ngspice's default trtol. Hand runs of its deck at typ
+(band code 33, the circuit with the slow tails on their own diode, each run 144 cycles,
+read with the drift check lifted, since every one of them drifted before the step) gave:
+
+| Largest step, trtol | Peak overshoot | Drift over the 8 cycles before the step | Shift over the last 8 cycles | CPU minutes |
+|---|---|---|---|---|
+| 10 ps, 1 | 28.98 % | 0.418 ps | 53.37 ps | 73 |
+| 20 ps, 1 (the CI setting) | 28.72 % | 0.426 ps | 53.33 ps | 41 |
+| 50 ps, 7 | 28.58 % | 2.13 ps | 53.06 ps | 21 |
+
+At 20 ps every cycle of the response lies within about 0.1 ps of the 10 ps run, and the
+overshoot within 0.3 points. At 50 ps the cycle means scatter by 1 to 2 ps, more than
+the 1 ps band that settling is read against, so the step runs stay at 20 ps. (The CPU
+minutes are user time; these hand runs used two threads each.) Cutting CI to
 the hour needs a circuit that is cheaper to simulate: the VCO alone is 178 of the 364
 transistors, and the timing logic of its reference about 60 of them.
 

@@ -12,8 +12,9 @@ While rst_n is low, kick and preset are high and the prescaler runs, so the ring
 differentially and the filter sits at mid supply. rst_n is synchronised to the reference
 by two flip-flops, so the sequencer starts at the second reference edge after reset. It
 then waits sixteen cycles, while the VCO's starving reference settles, and runs six steps
-from the top bit. With band_force the code on band_in is taken after the same wait, so the
-loop never closes on an unsettled reference. Each step sets its trial bit
+from the top bit. With band_force the code on band_in goes onto the band pins at the first
+cycle of the wait, and the loop closes after the same wait, so it never closes on an
+unsettled reference and no band change coincides with the close. Each step sets its trial bit
 (more capacitance, lower frequency), lets the VCO settle for one cycle, counts clk_div
 edges over 16 cycles, and compares in one cycle. The count window is synchronised into
 the clk_div domain, so it spans whole clk_div periods. Each rising edge adds two, which
@@ -30,7 +31,7 @@ charge-pump pulse is enabled (cp_en), and done rises.
 | clk_ref | in | squared reference from the reference buffer |
 | clk_div | in | VCO divided by 2 from the prescaler |
 | rst_n | in | low resets; rising starts the search |
-| band_force, band_in[5:0] | in | skip the search and use band_in, after the same wait |
+| band_force, band_in[5:0] | in | skip the search: band_in from the start of the wait, the loop closed after it |
 | open_loop | in | after the search hold preset and keep cp_en low until released |
 | band[5:0] | out | band code (the trial code during the search) |
 | preset | out | filter held at mid supply, high from reset until the loop closes |

@@ -54,3 +54,45 @@ stood at 52.2 ps 44 cycles after the step, creeping on by about 0.04 ps a cycle 
 corner. The creep is no longer the reference's walk at the switch-over, which the VCO
 alone now holds within 0.03% over 50 cycles at typ. Its source, and the 2 ps excess of the
 final shift, are not found yet.
+
+### Fifth attempt: what the drift is
+
+A hand run of phase_step's deck at typ without the step (the twin), with the VCO's and the
+sampling core's internal nodes saved, read the output's phase against the ideal grid at
+-4.1, -2.3, 0, +1.9 and +3.0 ps at cycles 60, 80, 100, 120 and 140. Over the same cycles
+the reference buffer's bias and the sampler clock's crossings held within 0.3 ps, vref
+within 0.01 mV and the isolation inverters' bias within 0.001 mV. What moved was the VCO's
+slow reference loop: pbias walked down by 0.42 mV from the close at cycle 27 to cycle 124
+and then turned back, and vctrl followed, 6.8 mV down to cycle 124 and 0.15 mV back up by
+cycle 140, while the held sample difference rose by 1.2 mV from cycle 100 to 140.
+
+A type-II loop holds a frequency ramp of the free-running VCO with a constant phase error,
+so a ramp that changes moves the phase. From the twin's vctrl, the ramp went from
+-0.11 mV a cycle near cycle 70 to about +0.01 mV a cycle near cycle 130, and the phase
+moved by about 59 ps for each millivolt a cycle of change, which with the plan's loop gain
+is a natural frequency near 1.5 MHz. That accounts for the drift before the step and for
+the creep after it, including the last 1.1 ps from cycle 120 to 140, when the ramp turned.
+The creep is the sampling loop tracking the slowed reference's settling after the switch.
+
+Three changes were tried against it, each read from a hand run of the step deck at 20 ps
+(drift over the 8 cycles before the step, limit 0.2 ps):
+
+| Change | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Clean-clone run of f20bd3a, for reference | 0.32 | 0.25 | 0.34 |
+| Slow tails on their own diode, so vref no longer walks (xsp 4 um, `signoff sim`) | 0.485 | 0.294 | |
+| The same at xsp 5 um | 0.426 | | |
+| And a forced band code applied from the start of the wait, not at the close | 0.370 | | 0.501 |
+| And xcomp 18 fF, which zeroes vco_close_step at typ (+0.006%) | 0.628 | 0.446 | 0.679 |
+
+None brought the drift under 0.2 ps, and the last made it worse, so xcomp stays at 15 fF.
+The step deck's own switch-over (vctrl pulled 25 mV from its preset at the close, the
+tuning cell's current with it) is not what vco_ref_step reads with vctrl held, and the
+walk that follows it is set by the slowed loop's response, some 100 cycles long. With the
+drift check lifted, the responses at 20 ps peaked at 28.6% (typ) and 30.5% (fast_hot),
+the shift over the last 8 cycles was 53.3 to 53.4 ps, and none settled within 2% of 50 ps
+by the end of the run. What would cure it, and was not done: a switch-over that leaves
+the slowed loop at its balance whatever vctrl does at the close (for example, the slow
+mode's gain cut by gating the amplifier's output rather than its tails, so that both
+modes balance at the same input), or a step applied some 100 cycles later, which costs
+40% more transient.
