@@ -125,7 +125,10 @@ vco_sweep printed as nearest 384 MHz (33, 29 and 32), which saves its 12-minute 
 a corner; that run found its codes with the sweep itself. Scheduling that run's minutes
 in the new order on 8 cores gives about 109 minutes for the whole IP, still near the
 two hours with the set-up. The landing CI of commit 2224a88, the first with these
-changes, took 5842 s (97 minutes) in all.
+changes, took 5842 s (97 minutes) in all. The clean-clone run of commit 5c19c1a took 100
+minutes (its spec check 5783 s), with 734 worker-minutes of benches: mc 218 (longest run
+25), vco_sweep 131, phase_step 119 (40), lock 87 (29), pulse_crossing 68, vco_passives 38,
+vco_drift 20, vco_ref_step 15, lock_pins 13, vco_start 12, the rest 14.
 
 What we cut and how each cut was checked:
 
@@ -153,7 +156,7 @@ in an XSPICE bridge, as the first cut's did, so mc and lock at 50 ps are not che
 against 10 ps. This stays on signoff/pending as whole_circuit_step_size.
 
 phase_step keeps 20 ps steps with ngspice's default trtol. Hand runs of its deck at typ
-(band code 33, the circuit with the slow tails on their own diode, each run 144 cycles,
+(band code 33, the circuit of commit 5c19c1a with xcomp 15 fF, each run 144 cycles,
 read with the drift check lifted, since every one of them drifted before the step) gave:
 
 | Largest step, trtol | Peak overshoot | Drift over the 8 cycles before the step | Shift over the last 8 cycles | CPU minutes |
