@@ -79,9 +79,17 @@ set bad = 0
 * -40 C: band ends, then the code nearest 384 MHz from f = f0/(1 + u*code).
 * Each frequency is read over the whole number of ring cycles nearest one
 * reference period, over which the ring's movement within the period averages out.
+* A stop on "time = t" needs a time point within a few ulps of t, and a resumed
+* run can step past it, so every window stops on "time ge t" and is checked.
+* Stops stay armed, so each one is deleted before the next is set.
 option temp=-40
-stop when time = 750n
+stop when time ge 750n
 tran 20p 900n 0 50p
+let tnow = time[length(time) - 1]
+if tnow < 750n - 1p | tnow > 750n + 0.1n
+  set bad = 1
+  echo "the stop at 750 ns was not taken; the run stands at $&tnow"
+end
 meas tran vsupply find v(vdd) at=740n
 set vs = "$&vsupply"
 let vd = v(vco_p) - v(vco_n)
@@ -101,8 +109,14 @@ alter vb2 dc = $vs
 alter vb3 dc = $vs
 alter vb4 dc = $vs
 alter vb5 dc = $vs
-stop when time = 800n
+delete all
+stop when time ge 800n
 resume
+let tnow = time[length(time) - 1]
+if tnow < 800n - 1p | tnow > 800n + 0.1n
+  set bad = 1
+  echo "the stop at 800 ns was not taken; the run stands at $&tnow"
+end
 let vd = v(vco_p) - v(vco_n)
 let cycles = floor(f0*1e6/1.5*31.25n + 0.5)
 let edges = cycles + 1
@@ -142,8 +156,14 @@ let level = bits[4]
 alter vb4 dc = $&level
 let level = bits[5]
 alter vb5 dc = $&level
-stop when time = 845n
+delete all
+stop when time ge 845n
 resume
+let tnow = time[length(time) - 1]
+if tnow < 845n - 1p | tnow > 845n + 0.1n
+  set bad = 1
+  echo "the stop at 845 ns was not taken; the run stands at $&tnow"
+end
 let vd = v(vco_p) - v(vco_n)
 meas tran ta when vd=0 rise=1 td=806n
 meas tran tb when vd=0 rise=13 td=806n
@@ -156,9 +176,15 @@ set f_colds = "$&f_cold"
 
 * 85 C: the same code from the start, read after the same settling
 delete all
+save v(vco_p) v(vco_n) v(vdd)
 option temp=85
-stop when time = 790n
+stop when time ge 790n
 tran 20p 900n 0 50p
+let tnow = time[length(time) - 1]
+if tnow < 790n - 1p | tnow > 790n + 0.1n
+  set bad = 1
+  echo "the stop at 790 ns was not taken; the run stands at $&tnow"
+end
 let vd = v(vco_p) - v(vco_n)
 meas tran ta when vd=0 rise=1 td=752n
 meas tran tb when vd=0 rise=13 td=752n

@@ -84,10 +84,21 @@ set bad_ends = 0
 set bad_range = 0
 set bad_tune = 0
 set bad_ripple = 0
+set bad_stop = 0
+
+* A stop on "time = t" needs a time point within a few ulps of t, and a resumed
+* run can step past it, so every window stops on "time ge t" and is checked.
+* Stops stay armed, so each one is deleted before the next is set; the running
+* transient keeps its saved vectors.
 
 * the reference settles from the supply ramp at code 0, mid control
-stop when time = 750n
+stop when time ge 750n
 run
+let tnow = time[length(time) - 1]
+if tnow < 750n - 1p | tnow > 750n + 0.1n
+  set bad_stop = 1
+  echo "the stop at 750 ns was not taken; the run stands at $&tnow"
+end
 meas tran vsupply find v(vdd) at=740n
 set vs = "$&vsupply"
 let vhalf = vsupply/2
@@ -115,8 +126,14 @@ alter vb2 dc = $vs
 alter vb3 dc = $vs
 alter vb4 dc = $vs
 alter vb5 dc = $vs
-stop when time = 800n
+delete all
+stop when time ge 800n
 resume
+let tnow = time[length(time) - 1]
+if tnow < 800n - 1p | tnow > 800n + 0.1n
+  set bad_stop = 1
+  echo "the stop at 800 ns was not taken; the run stands at $&tnow"
+end
 let vd = v(vco_p) - v(vco_n)
 let cycles = floor(f0*1e6/1.5*31.25n + 0.5)
 let edges = cycles + 1
@@ -171,8 +188,14 @@ while k < n
   let level = b*vsupply
   alter vb5 dc = $&level
   let tend = tstart + 42n
-  stop when time = $&tend
+  delete all
+  stop when time ge $&tend
   resume
+  let tnow = time[length(time) - 1]
+  if tnow < tend - 1p | tnow > tend + 0.1n
+    set bad_stop = 1
+    echo "the stop at $&tend was not taken; the run stands at $&tnow"
+  end
   let vd = v(vco_p) - v(vco_n)
   let tw = tstart + 6n
   let cycles = floor(fprev*1e6*31.25n + 0.5)
@@ -263,8 +286,14 @@ while k < 3
   let level = levels[k]
   alter vtune dc = $&level
   let tend = tstart + 45n
-  stop when time = $&tend
+  delete all
+  stop when time ge $&tend
   resume
+  let tnow = time[length(time) - 1]
+  if tnow < tend - 1p | tnow > tend + 0.1n
+    set bad_stop = 1
+    echo "the stop at $&tend was not taken; the run stands at $&tnow"
+  end
   let vd = v(vco_p) - v(vco_n)
   let tw = tstart + 8n
   let cycles = floor(fc[best]*1e6*(1 + 0.16*level)*31.25n + 0.5)
@@ -285,8 +314,14 @@ end
 * ripple read the same way as a check of the reading
 alter vtune dc = 0
 let tend = tstart + 170n
-stop when time = $&tend
+delete all
+stop when time ge $&tend
 resume
+let tnow = time[length(time) - 1]
+if tnow < tend - 1p | tnow > tend + 0.1n
+  set bad_stop = 1
+  echo "the stop at $&tend was not taken; the run stands at $&tnow"
+end
 let tw = tstart + 10n
 meas tran tr1 when v(ref_clk)=$&vhalf rise=1 td=$&tw
 let tr2 = tr1 + 4*31.25n
@@ -338,6 +373,12 @@ let tune_down = ft[0] - ft[1]
 let fmid = ft[0]
 
 * a figure whose windows did not hold their cycles is withheld, so its row fails
+if $bad_stop = 1
+  set bad_ends = 1
+  set bad_range = 1
+  set bad_tune = 1
+  set bad_ripple = 1
+end
 if $bad_ends = 0
   echo "f0_mhz = $&f0"
   echo "f63_mhz = $&f63"

@@ -1,6 +1,10 @@
 * Stimulus and loads of the whole-circuit benches
 * The deck sets band_code, force, open_hold, trelease, treset, step_cycle and step_s.
 
+* KLU takes the same time points as ngspice's default solver in about 17% less CPU time
+* (the README's CI section has the comparison).
+.option klu
+
 * supply through the package
 Vsupply supply_pin 0 pwl(0 0 100n {vdd})
 Rpackage supply_pin package 1

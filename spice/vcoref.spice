@@ -154,14 +154,21 @@ xots1 amp_t1 cp_en amp_s1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436
 xots2 amp_t2 cp_en amp_s2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * slow tails, on for good
-xts1a amp_v1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts1b amp_w1 ptail amp_v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts1c amp_x1 ptail amp_w1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts1d amp_s1 ptail amp_x1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts2a amp_v2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts2b amp_w2 ptail amp_v2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts2c amp_x2 ptail amp_w2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xts2d amp_s2 ptail amp_x2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Their gates hang on a diode of their own. On ptail, the stacks' internal
+* nodes, settling over microseconds at 3 nA, pulled the PTAT core's diode by
+* 0.4 mV and walked vref by 0.27% until 3 us after the supply ramp.
+* xsp is 5 um against the core diode's 4 um, because xtp and xsn each copy at a
+* larger drain voltage; pslow then sits within 6 mV of ptail at the corners.
+xsn pslow ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsp pslow pslow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xts1a amp_v1 pslow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1b amp_w1 pslow amp_v1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1c amp_x1 pslow amp_w1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts1d amp_s1 pslow amp_x1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2a amp_v2 pslow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2b amp_w2 pslow amp_v2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2c amp_x2 pslow amp_w2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xts2d amp_s2 pslow amp_x2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xro amp_s1 amp_s2 vss sky130_fd_pr__res_high_po w=0.35 l=145
 xo1 amp_d1 cs amp_s1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xo2 amp_d2 vref amp_s2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

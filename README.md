@@ -156,10 +156,9 @@ in an XSPICE bridge, as the first cut's did, so mc and lock at 50 ps are not che
 against 10 ps. This stays on signoff/pending as whole_circuit_step_size.
 
 phase_step keeps 20 ps steps with ngspice's default trtol. Hand runs of its deck at typ
-(band code 33, the VCO netlist of commit 5c19c1a, with the slow tails on their own diode,
-and the band-search logic of 2224a88, each run 144 cycles, read with the drift check
-lifted, since every one of them drifted before the step; the present VCO netlist has no
-such comparison) gave:
+(band code 33, the VCO netlist of commit 5c19c1a, which is the present one, with the
+band-search logic of 2224a88, each run 144 cycles, read with the drift check lifted,
+since every one of them drifted before the step) gave:
 
 | Largest step, trtol | Peak overshoot | Drift over the 8 cycles before the step | Shift over the last 8 cycles | CPU minutes |
 |---|---|---|---|---|

@@ -35,7 +35,7 @@ The sink into pbias is one NMOS mirror from the input branch, but the source is 
 
 In weak inversion any error between the sink and the source appears at the input as about 2nV_T times its fraction, whatever the tail current, and the slow loop then settles towards that new balance over tens of microseconds. So the output stage has to match at nanoamps as well as at 2.2 uA. The PMOS mirror (xpe, xpm) is standard-Vt, because lvt devices leak about 2 nA at fast_hot and their diode sits only 0.2 V from vdd at 3 nA while xpm sits 0.7 V from it. xpm is 1.4 um against 1.3 um for xpe, which makes up for xn2m working at a lower drain voltage than xn1m. In a DC deck of the stage alone the source then matches the sink within 1.7% with the fast tails at the three corners, and with the slow tails within 3% at typ and fast_hot and 3 to 7% at slow_cold (it was 29 to 76% too high with lvt devices). For the same reason xoff and the two tail switches are hvt devices with longer channels, which leak picoamps instead of 0.9 nA and 6.8 nA at fast_hot (see the note on the slow loop's balance).
 
-The slow tails' gates sit on the PTAT core's diode (ptail). Their stacks' internal nodes settle at 3 nA over microseconds after the supply ramp, and the charge their channels take through the gates pulls that diode by 0.4 mV, so vref rises by 0.27% from 0.9 to 3 us at typ (see the note on vref's walk after the supply ramp). Giving the slow tails a diode of their own cured that, but the clean-clone run of that netlist lost one vco_sweep crossing, so the netlist here is still the one with the tails on ptail.
+The slow tails' gates hang on a diode of their own (xsp, fed by xsn from ntail), not on the PTAT core's diode. The stacks' internal nodes settle at 3 nA over microseconds after the supply ramp, and on the core's diode the charge their channels took through the gates pulled it by 0.4 mV, so vref rose by 0.27% from 0.9 to 3 us at typ (see the note on vref's walk after the supply ramp). xsp is 5 um against the core diode's 4 um, because xtp and xsn each copy at a larger drain voltage than their diodes; in a DC deck pslow then sits 1.5 mV (typ), -3.6 mV (slow_cold) and 5.5 mV (fast_hot) from ptail, so the slow tails run within about 15% of their former current.
 
 ### V_ref
 
@@ -168,13 +168,13 @@ The table is of the netlist before the change of the amplifier's PMOS mirror. Ru
 |---|---|---|---|
 | typ, xcomp 21 fF | 37 | -1 | +0.276 |
 | typ, xcomp 18 fF | 32 | -4 | +0.174 |
-| typ, xcomp 15 fF, slow tails on the core's diode (present netlist) | 37 | -1 | +0.075 |
+| typ, xcomp 15 fF, slow tails on the core's diode | 37 | -1 | +0.075 |
 | fast_hot, xcomp 21 fF | 35 | 0 | +0.004 |
 | typ, xcomp 15 fF, slow tails on their own diode, xsp 4 um | 38 | 6 | -0.108 |
-| typ, xcomp 15 fF, slow tails on their own diode, xsp 5 um | 35 | 3 | -0.113 |
+| typ, xcomp 15 fF, slow tails on their own diode, xsp 5 um (present netlist) | 35 | 3 | -0.113 |
 | typ, xcomp 18 fF, slow tails on their own diode, xsp 5 um | 23 | 1 | +0.006 |
 
-With the slow tails on their own diode (a netlist tried and taken out again) the switch-over step moved to -0.113% at 15 fF, and 18 fF brought it to +0.006%. We kept 15 fF all the same: in the whole-circuit phase step at typ, the output drifted 0.63 ps over the 8 cycles before the step with 18 fF against 0.37 ps with 15 fF, so the step at the switch-over that this deck reads, with the band code fixed and vctrl held, is not what drives the drift in the loop (see the note on the phase step's settling). The closed-loop figure at fast_hot is under the picosecond that the deck resolves. With 21 fF on amp_d1 the step at the switch-over at typ missed its 0.2%, because the standard-Vt mirror moves a different charge when the tails drop. We cut xcomp to 15 fF, which reads +0.075% at typ. The -4 ps at 18 fF, between two readings of -1 ps, shows that the closed-loop figure carries a few picoseconds of reading noise. At 15 fF we have not run fast_hot or slow_cold; at fast_hot, where 21 fF read +0.004%, the smaller capacitor may move the step towards -0.2%, and the lock from reset in CI is the check there.
+With the slow tails on their own diode the switch-over step moved to -0.113% at 15 fF, and 18 fF brought it to +0.006%. We kept 15 fF all the same: in the whole-circuit phase step at typ, the output drifted 0.63 ps over the 8 cycles before the step with 18 fF against 0.37 ps with 15 fF, so the step at the switch-over that this deck reads, with the band code fixed and vctrl held, is not what drives the drift in the loop (see the note on the phase step's settling). The closed-loop figure at fast_hot is under the picosecond that the deck resolves. With 21 fF on amp_d1 the step at the switch-over at typ missed its 0.2%, because the standard-Vt mirror moves a different charge when the tails drop. We cut xcomp to 15 fF, which reads +0.075% at typ. The -4 ps at 18 fF, between two readings of -1 ps, shows that the closed-loop figure carries a few picoseconds of reading noise. At 15 fF we have not run fast_hot or slow_cold; at fast_hot, where 21 fF read +0.004%, the smaller capacitor may move the step towards -0.2%, and the lock from reset in CI is the check there.
 
 The open-loop figure is the known answer: about 0.65 x 50 ps, the share that the reference loop must pass on however fast it is. The deck withholds the closed-loop figure when the open-loop one is outside 20 to 45 ps. The frequency step at the switch to the slow loop, closed against open in the window before the phase step, is +0.023% at typ.
 
@@ -190,7 +190,7 @@ The deck costs about 30 CPU minutes a corner, so it is run by hand and has no ro
 | slow_cold | not run | not yet read |
 | fast_hot | -0.700 | +0.015 |
 
-The runs before the fix are the deck's closed run alone (`signoff sim signoff/nascent_clock.toml vco_close_drift --corner ...`, before the twin was added), and the fast_hot figure of the present netlist is from a hand copy of that closed run with the currents into pbias saved. The typ figure of the present netlist is the whole deck, twin included (32 CPU minutes), and its twin read +0.007%, inside the 0.01% that the known answer allows but with little to spare. An earlier reading of the fast loop from 0.9 to 2.5 us drifted +0.18% at typ and +0.20% at fast_hot, because vref was still settling by about 0.3% there, which is why the close comes at 2.6 us and the windows start 1.25 us after it. That walk comes from the slow tails' gates on the PTAT core's diode (see the note on vref's walk after the supply ramp).
+The runs before the fix are the deck's closed run alone (`signoff sim signoff/nascent_clock.toml vco_close_drift --corner ...`, before the twin was added), and the fast_hot figure of the present netlist is from a hand copy of that closed run with the currents into pbias saved. The typ figure of the present netlist is the whole deck, twin included (32 CPU minutes), and its twin read +0.007%, inside the 0.01% that the known answer allows but with little to spare. An earlier reading of the fast loop from 0.9 to 2.5 us drifted +0.18% at typ and +0.20% at fast_hot, because vref was still settling by about 0.3% there, which is why the close comes at 2.6 us and the windows start 1.25 us after it. That walk came from the slow tails' gates on the PTAT core's diode; with their own diode vref settles by 0.5 us, and vco_close_drift has not been run on that netlist.
 
 ### Whole circuit, lock from reset
 

@@ -12,9 +12,9 @@ The bias block alone (vco_bias with its outputs loaded by capacitors, a 100 ns s
 
 The loop closes 16 cycles after reset when the code is forced, as in phase_step, so vref was still walking when the reference slowed, and the slowed loop carried the walk on into the ring. After a band search the loop closes some 110 cycles later, where less of the walk was left, which is why lock and lock_pins did not show it as clearly.
 
-## Fix, tried and taken out again
+## Fix
 
-The slow tails hung on a diode of their own (xsp, a copy of the PTAT core's diode, fed by xsn from ntail, 2.2 uA). The bias bench above then read vref within 0.01 mV from 0.5 to 4 us at typ, slow_cold and fast_hot.
+The slow tails hang on a diode of their own (xsp, a copy of the PTAT core's diode, fed by xsn from ntail, 2.2 uA). The bias bench above then reads vref within 0.01 mV from 0.5 to 4 us at typ, slow_cold and fast_hot.
 
 The first copy had xsp as wide as the core's diode, 4 um. Since xtp and xsn each copy at a larger drain voltage than their diodes, pslow then sat 17 mV (typ) to 25 mV (fast_hot) below ptail in a DC deck and the slow tails ran at about 1.6 times their current; vco_ref_step then read 6 ps at typ against at most 3. At 5 um pslow sits 1.5 mV (typ), -3.6 mV (slow_cold) and 5.5 mV (fast_hot) from ptail.
 
@@ -24,4 +24,4 @@ Through `signoff sim` after the fix, at 5 um: vco_start's vco_ref_settle 595 ns 
 
 The fix did not cure the phase step's drift, which was the reason for looking: the whole-circuit step at typ still drifted 0.43 ps over its 8 quiet cycles (see the note on the phase step's settling). A hand run of that deck without the step, with the VCO's internal nodes saved, read vref flat within 0.01 mV from cycle 28 to 140, so what is left is not vref.
 
-The clean-clone `.ci/run` of commit 5c19c1a, the first with the fix, ended SIGNOFF FAIL: vco_sweep at fast_hot, 85 C, 1.7 V gave no value, so its six band-plan crossing rows errored. In that run's log a `stop when time` breakpoint of the code sweep was not taken, the transient ran to its end at the window of 2.06 us, and every later window found no vectors. We did not find in the time left whether the sweep deck or the netlist is at fault, so spice/vcoref.spice is back at the netlist of commit 2224a88, whose clean-clone runs passed that crossing, and vref still walks by 0.27% after the supply ramp. No row reads that walk: the band search ends about 4 us after the ramp, and the phase step's drift stays with or without it. Every other row of the 5c19c1a run was met or on signoff/pending.
+The clean-clone `.ci/run` of commit 5c19c1a, the first with the fix, ended SIGNOFF FAIL: vco_sweep at fast_hot, 85 C, 1.7 V gave no value, so its six band-plan crossing rows errored. In that run's log a `stop when time` breakpoint of the code sweep was not taken, the transient ran to its end at the window of 2.06 us, and every later window found no vectors. The netlist went back to that of commit 2224a88 for one commit. The fault was the sweep deck's, not the netlist's (see the note on the VCO sweep's missed stop): with the deck mended, the same crossing on this netlist reads every figure (f0 442.2 MHz, f63 325.2 MHz, largest step 2.49 MHz, code 26; `signoff sim signoff/nascent_clock.toml vco_sweep --corner fast_hot --at temp=85 --at vdd=1.7`), so the slow tails are back on their own diode.
