@@ -85,7 +85,7 @@ Three changes were tried against it, each read from a hand run of the step deck 
 | And a forced band code applied from the start of the wait, not at the close | 0.370 | | 0.501 |
 | And xcomp 18 fF, which zeroes vco_close_step at typ (+0.006%) | 0.628 | 0.446 | 0.679 |
 
-The clean-clone `.ci/run` of commit 5c19c1a (slow tails on their own diode, xsp 5 um, xcomp 15 fF, forced code from the start of the wait) read 0.355 ps (typ), 0.290 ps (slow_cold) and 0.518 ps (fast_hot), and with the check lifted 28.8%, 29.8% and 30.4% of overshoot and 53.3, 52.3 and 53.3 ps over the last 8 cycles. None brought the drift under 0.2 ps, and the last made it worse, so xcomp stays at 15 fF. The slow tails stay on their own diode, which was taken out for one commit and put back once the VCO sweep's missed stop was found (see the note on vref's walk after the supply ramp), and the forced code from the start of the wait stays.
+The clean-clone `.ci/run` of commit 5c19c1a (slow tails on their own diode, xsp 5 um, xcomp 15 fF, forced code from the start of the wait) read 0.355 ps (typ), 0.290 ps (slow_cold) and 0.518 ps (fast_hot), and with the check lifted 28.8%, 29.8% and 30.4% of overshoot and 53.3, 52.3 and 53.3 ps over the last 8 cycles. None brought the drift under 0.2 ps, and the last made it worse, so xcomp stays at 15 fF. The clean-clone run of commit d772cd1 (the same VCO netlist, the whole circuit on KLU) read 0.401, 0.325 and 0.528 ps, and with the check lifted 28.7%, 29.6% and 30.3% and 53.3, 52.4 and 53.3 ps. The slow tails stay on their own diode, which was taken out for one commit and put back once the VCO sweep's missed stop was found (see the note on vref's walk after the supply ramp), and the forced code from the start of the wait stays.
 The step deck's own switch-over (vctrl pulled 25 mV from its preset at the close, the
 tuning cell's current with it) is not what vco_ref_step reads with vctrl held, and the
 walk that follows it is set by the slowed loop's response, some 100 cycles long. With the
