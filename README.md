@@ -107,32 +107,33 @@ doc/blocks/sscore_layout.md describes the floorplan and the matching.
 ## CI time
 
 CI does not fit in the hour we aimed for. The table gives each bench's wall-clock
-minutes in the clean-clone run of commit d772cd1 through `.ci/run` (an empty HOME, 8
-cores), read from the run folders' file times. Each run is one ngspice on one thread, so
-its wall time is at least its CPU time. The whole `.ci/run` took 4751 s (79 minutes),
-against 100 minutes for the same run of commit 5c19c1a, mostly because the whole-circuit
-decks now use KLU. For its first 45 minutes two 10 ps
-hand runs and one schematic lock_pins run shared the machine, so its figures are a little
-high.
+minutes in the clean-clone run of commit 26396d8 through `.ci/run` (an empty HOME, 8
+cores, nothing else running), read from the run folders' file times. Its circuits and
+benches are those of commit d772cd1, whose figures are in the results above and which it
+read again to the last digit. Each run is one ngspice on one thread, so its wall time is
+at least its CPU time. The whole `.ci/run` took 4568 s (76 minutes), against 100 minutes
+for the same run of commit 5c19c1a, mostly because the whole-circuit decks now use KLU.
+The run of d772cd1 took 4751 s with two 10 ps hand runs and a schematic lock_pins run on
+the machine for its first 45 minutes.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| mc | 9 | 189 | 23 |
-| vco_sweep | 15 | 109 | 9 |
-| phase_step | 3 | 94 | 32 |
-| lock | 3 | 77 | 26 |
-| pulse_crossing | 12 | 49 | 4 |
-| vco_passives | 3 | 26 | 13 |
+| mc | 9 | 157 | 18 |
+| vco_sweep | 15 | 131 | 11 |
+| phase_step | 3 | 92 | 32 |
+| lock | 3 | 63 | 21 |
+| pulse_crossing | 12 | 48 | 4 |
+| vco_passives | 3 | 34 | 16 |
+| vco_drift | 3 | 18 | 7 |
 | vco_ref_step | 1 | 14 | 14 |
-| vco_drift | 3 | 14 | 5 |
-| lock_pins | 1 | 11 | 11 |
 | vco_start | 3 | 9 | 3 |
-| sscore_pulse, sampler_sweep, refbuf_timing, sscore_dc | 12 | 10 | 1 |
-| startup, stability, prescaler_div, lpf_preset | 12 | 2 | 0.3 |
-| All | 77 | 603 | |
+| lock_pins | 1 | 8 | 8 |
+| sscore_pulse, sampler_sweep, refbuf_timing, sscore_dc | 12 | 9 | 1 |
+| startup, stability, prescaler_div, lpf_preset | 12 | 1 | 0.3 |
+| All | 77 | 584 | |
 
-The whole circuit costs about 4 CPU minutes a simulated microsecond at 50 ps steps with
-every core busy (mc: 5.8 us in 23 minutes), and 2.6 with few other runs (lock_pins:
+The whole circuit costs about 3 CPU minutes a simulated microsecond at 50 ps steps with
+every core busy (mc: 5.8 us in 18 minutes), and 2.6 with few other runs (lock_pins:
 2.75 us in 7.2 minutes on the default solver). Almost all of it is the transistor models'
 evaluation at each time point: over the first 0.8 us of lock_pins, 80 of the 115 CPU
 seconds were matrix load, and the time points sit at the 50 ps largest step throughout.
