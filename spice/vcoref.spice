@@ -159,6 +159,7 @@ xots2 amp_t2 cp_en amp_s2 vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.2436
 * 0.4 mV and walked vref by 0.27% until 3 us after the supply ramp.
 * xsp is 5 um against the core diode's 4 um, because xtp and xsn each copy at a
 * larger drain voltage; pslow then sits within 6 mV of ptail at the corners.
+* xsn is xtn's size, so it copies the core's 2.2 uA from ntail.
 xsn pslow ntail vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsp pslow pslow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xts1a amp_v1 pslow vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
