@@ -1,10 +1,10 @@
-"""Phase-step bench: a lock at the band code nearest 384 MHz, then a 50 ps reference step.
+"""Phase-step bench: a 50 ps reference step read against a twin run without it.
 
-The sign-off tool runs this as a command bench at each corner, on the plain deck
-benches/phase_step.sp under the corner's models and cells. The code of each corner is
-the one the VCO's own sweep (vco_sweep) prints as code_384, rather than one found in the
-run, because a whole-circuit search costs 4.4 us and even the VCO sweep 12 minutes a
-corner. A code that no longer suits the VCO fails the lock check before the step.
+The sign-off tool runs this as a command bench at each corner. A short VCO-only search
+(benches/band_code.sp) finds the band code nearest 384 MHz, then the whole-circuit deck
+benches/phase_step.sp runs twice side by side at that code, once with the step and once
+without. The slowed VCO reference keeps walking for some 100 cycles after the loop
+closes, and the walk is the same in both runs, so the step is read from their difference.
 """
 
 import os
@@ -21,9 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 COMPILED = ROOT / "build" / "rtl" / "bandsearch.vvp"
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-# code_384 of vco_sweep at each locked corner (clean-clone sign-off of commit f20bd3a)
-BAND_CODES = {"typ": 33, "slow_cold": 29, "fast_hot": 32}
+SEARCH_FIGURES = ["search_code", "search_f_mhz", "neighbour_code", "neighbour_f_mhz"]
 
 
 class SimulationError(RuntimeError):
@@ -60,39 +58,88 @@ def deck(name, header, netlist, settings):
     return f"{title}\n{heading}{body}"
 
 
-def ngspice(folder, name, text):
+def start(folder, name, text):
+    """An ngspice run of the deck text in folder, started and not waited for."""
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", done.stdout + done.stderr):
-        raise SimulationError(f"ngspice failed on {path}; see {name}.log")
-    return done.stdout
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+    process.log = log
+    process.deck = path
+    return process
 
 
-def corner_code(corner):
-    """The band code that phase_step forces at a corner."""
-    if corner not in BAND_CODES:
-        raise measure.MeasurementError(f"phase_step has no band code for the corner {corner}")
-    return BAND_CODES[corner]
+def finish(process):
+    """The output of a started run; fails on a non-zero exit or an error line."""
+    process.wait()
+    process.log.close()
+    output = Path(process.log.name).read_text()
+    if process.returncode != 0 or re.search(r"(?m)^(Error|.*fatal)", output):
+        raise SimulationError(f"ngspice failed on {process.deck}; see {Path(process.log.name).name}")
+    return output
 
 
-def step_figures(run, step_cycle, step_s):
-    """Figures of the step in a whole-circuit run whose reference moves by step_s at step_cycle."""
+def ngspice(folder, name, text):
+    return finish(start(folder, name, text))
+
+
+def printed(output, names):
+    """The figures a run printed as 'name = value'; every one of names must be there."""
+    found = {}
+    for name, value in re.findall(r"(?m)^(\w+) = (\S+)\s*$", output):
+        try:
+            found[name] = float(value)
+        except ValueError as error:
+            raise measure.MeasurementError(f"{name} printed as {value!r}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise measure.MeasurementError("the run printed no " + ", ".join(missing))
+    return {name: found[name] for name in names}
+
+
+def chosen_code(search, target_mhz=loop.VCO_HZ / 1e6):
+    """The nearer to target of the two codes the search read, and its error and band step.
+
+    The code must lie within one band step (the two codes' difference in frequency) of
+    the target, or the search or the bank is broken and no step is read at that code.
+    """
+    codes = [int(search["search_code"]), int(search["neighbour_code"])]
+    frequencies = [search["search_f_mhz"], search["neighbour_f_mhz"]]
+    if abs(codes[0] - codes[1]) != 1 or not all(0 <= code <= 63 for code in codes):
+        raise measure.MeasurementError(f"the search read codes {codes[0]} and {codes[1]}, not two neighbours")
+    band_step = abs(frequencies[0] - frequencies[1])
+    nearer = int(np.argmin([abs(frequency - target_mhz) for frequency in frequencies]))
+    error = frequencies[nearer] - target_mhz
+    if band_step <= 0 or abs(error) > band_step:
+        raise measure.MeasurementError(f"code {codes[nearer]} runs at {frequencies[nearer]:.2f} MHz, more than "
+                                       f"one band step ({band_step:.2f} MHz) from {target_mhz:g} MHz")
+    return {"band_code": codes[nearer], "code_error_mhz": error, "band_step_mhz": band_step}
+
+
+def step_figures(run, twin, step_cycle, step_s):
+    """Figures of the step: run's reference moves by step_s at step_cycle, twin's never does."""
     boundaries = run.cycles(0.0)
-    offsets = measure.cycle_offsets(run.edges, boundaries, loop.NOMINAL_PERIOD)
-    before = measure.window_period(run.edges, boundaries[step_cycle - 8], boundaries[step_cycle])
-    error = abs(before / loop.NOMINAL_PERIOD - 1) * 100
-    if error > 0.05:
-        raise measure.MeasurementError(f"the loop was not locked before the step (period error {error:.3f}%)")
-    figures = measure.step_figures(offsets, step_cycle, step_s)
+    if len(twin.cycles(0.0)) != len(boundaries):
+        raise measure.MeasurementError("the step run and its twin differ in length")
+    offsets = [measure.cycle_offsets(each.edges, boundaries, loop.NOMINAL_PERIOD) for each in (run, twin)]
+    errors = []
+    for each in (run, twin):
+        before = measure.window_period(each.edges, boundaries[step_cycle - 8], boundaries[step_cycle])
+        errors.append(abs(before / loop.NOMINAL_PERIOD - 1) * 100)
+    if max(errors) > 0.05:
+        raise measure.MeasurementError(f"the loop was not locked before the step (period error {max(errors):.3f}%)")
+    figures = measure.step_figures(offsets[0] - offsets[1], step_cycle, step_s)
+    quiet = offsets[1][step_cycle - 8:step_cycle]
+    walk = abs(float(np.mean(quiet[4:]) - np.mean(quiet[:4])))
     return {
         "settle_cycles": figures["settle_cycles"],
         "step_settled": figures["settled"],
         "overshoot_pct": figures["overshoot_pct"],
         "step_ps": figures["final_s"] * 1e12,
         "prestep_drift_ps": figures["drift_s"] * 1e12,
-        "prestep_period_error_pct": error,
+        "twin_drift_ps": walk * 1e12,
+        "prestep_period_error_pct": max(errors),
     }
 
 
@@ -104,17 +151,30 @@ def main():
     try:
         if not COMPILED.exists():
             raise SimulationError(f"{COMPILED} is not built (make rtl)")
-        link = folder / "bandsearch.vvp"
-        link.unlink(missing_ok=True)
-        link.symlink_to(COMPILED)
-        code = corner_code(os.environ["SIGNOFF_CORNER"])
-        ngspice(folder, "phase_step", deck("phase_step.sp", header, netlist, {"band_code": code}))
-        run = loop.Run(folder / "phase_step.raw", vdd)
-        if run.band_code() != code:
-            raise measure.MeasurementError(f"the step ran at band code {run.band_code()}, not the forced {code}")
-        figures = {"band_code": code}
-        figures.update(step_figures(run, int(settings["step_cycle"]), settings["step_s"]))
-    except (SimulationError, measure.MeasurementError, rawfile.RawFileError, KeyError) as error:
+        output = ngspice(folder / "search", "band_code", deck("band_code.sp", header, netlist, {}))
+        figures = chosen_code(printed(output, SEARCH_FIGURES))
+        code = figures["band_code"]
+
+        # the step run and its twin, side by side, one thread each
+        runs = {}
+        for name, step_s in (("step", settings["step_s"]), ("twin", 0)):
+            link = folder / name / "bandsearch.vvp"
+            link.parent.mkdir(parents=True, exist_ok=True)
+            link.unlink(missing_ok=True)
+            link.symlink_to(COMPILED)
+            text = deck("phase_step.sp", header, netlist, {"band_code": code, "step_s": step_s})
+            runs[name] = start(folder / name, "phase_step", text)
+        for process in runs.values():
+            process.wait()
+        for process in runs.values():
+            finish(process)
+
+        step, twin = (loop.Run(folder / name / "phase_step.raw", vdd) for name in ("step", "twin"))
+        for run in (step, twin):
+            if run.band_code() != code:
+                raise measure.MeasurementError(f"a run took band code {run.band_code()}, not the forced {code}")
+        figures.update(step_figures(step, twin, int(settings["step_cycle"]), settings["step_s"]))
+    except (SimulationError, measure.MeasurementError, rawfile.RawFileError, KeyError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     loop.print_figures(figures)

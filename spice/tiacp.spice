@@ -6,9 +6,10 @@
 xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=355
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* split tail, 28 uA a side at typ and 23 uA at slow_cold; twice the 15 uA a side that the held peak asks
-xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9
-xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9
+* split tail, 28 uA a side at typ and 23 uA at slow_cold; twice the 15 uA a side that the held peak asks.
+* The models scale mismatch by 1/sqrt(area x mult) and do not read m, so each copied group sets both.
+xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=9 m=9
+xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=9 m=9
 
 * input pair, drawn interdigitated; wide so that its 1/gm is a small part of the degeneration
 xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -42,7 +43,7 @@ xb1 bm vctrl bs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48
 xb2 dummy dummy bs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xb3 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb4 dummy bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbt bs nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+xbt bs nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 * 102 fF soaks up the 384 MHz output current while the caps track
 xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 

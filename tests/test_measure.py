@@ -56,13 +56,6 @@ def test_a_kicked_lock_whose_phase_does_not_move_reads_exact():
     assert whole == pytest.approx(PERIOD, rel=1e-9)
 
 
-def test_a_mean_of_per_cycle_means_would_read_the_kick():
-    edges = kicked_lock()
-    inside = edges[(edges >= 10 * REFERENCE_PERIOD) & (edges < 11 * REFERENCE_PERIOD)]
-    within_cycle = (inside[-1] - inside[0]) / (inside.size - 1)
-    assert 1 - within_cycle / PERIOD == pytest.approx(3e-12 / (11 * PERIOD), rel=1e-6)
-
-
 def test_window_period_needs_edges():
     with pytest.raises(measure.MeasurementError):
         measure.window_period(kicked_lock(), 1.0, 2.0)

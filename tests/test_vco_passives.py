@@ -4,7 +4,7 @@ import pytest
 
 from nascent_clock import vco_passives as vp
 
-HEADER = (Path(__file__).parent / "cases" / "vco_header_typ.spice").read_text()
+HEADER = (Path(__file__).parent / "fixtures" / "vco_header_typ.spice").read_text()
 
 
 def test_reads_and_swaps_the_passives():
