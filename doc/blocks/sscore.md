@@ -192,3 +192,22 @@ These ran once during design on the first cut (one input unit and 38 kohm, drive
 The ripple runs read the fundamental over one reference cycle after removing the slow drift. The real-ring runs read 42 samples against the ring's own zero crossings and fit five harmonics by least squares.
 
 Not run yet: the core with the real ring (the VCO is being redesigned), mismatch samples, and the .noise estimates of kT/C and transconductor noise. Of the crossings only those in the tables above were run, and the whole loop's phase step has not been rerun with the dummy gates.
+
+## Dummy follower stability
+
+The follower in tiacp (xb1 to xb4, tail xbt) holds the dummy node at vctrl while the output switch is off. Its output, dummy, returns to xb2's gate, so it is a unity-gain loop. Its load is the dummy node with xcd and the dummy switches, the transconductor's output node through the dummy switches (pulse off), and vctrl with the loop filter behind it.
+
+The follower_stability testbench breaks the loop at xb2's gate with a zero-volt source and a current source beside it, and combines the voltage and current runs by Middlebrook's double injection, as the stability testbench does for the reference buffer. The loop sits inside tiacp, so the testbench carries a copy of tiacp with xb2's gate on a port of its own. The copy has to be kept equal to the block's netlist by hand. The inputs come from the isolation inverters and the sampler in hold, and the filter's preset is released. vctrl has no DC path with the pulse off, so 10 Gohm from vdd/2 sets its operating point.
+
+The closed-loop check runs the loop whole, drives a small AC current into vctrl and reads the peaking of v(dummy)/v(vctrl) over its low-frequency value. The peaking that the measured loop gain predicts, |T/(1 + T)|, is printed beside it.
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Phase margin (deg), at least 60 | 72.7 | 74.8 | 69.4 |
+| Unity-gain frequency (MHz) | 153.5 | 140.4 | 171.9 |
+| Low-frequency loop gain (dB) | 25.8 | 26.5 | 33.4 |
+| Closed-loop peaking predicted from the loop gain (dB) | 0.051 | 0.012 | 0.136 |
+| Closed-loop peaking, loop whole (dB) | 0.062 | 0.009 | 0.168 |
+| dummy less vctrl at the operating point (mV) | 3.6 | -1.6 | 8.2 |
+
+Every figure is from `signoff sim signoff/nascent_clock.toml follower_stability --corner C` on the schematic, circuit of commit 9eb0cb1. The peaking read with the loop whole agrees with the peaking that the broken loop predicts to within 0.03 dB at every corner, which is what a margin near 70 deg gives. Each run took about 2 CPU seconds. The crossings of temperature and supply were not run.
