@@ -14,12 +14,14 @@ xbuf_cp 0 0 0 vdd_bench vdd_bench cp_en sky130_fd_sc_hd__buf_1
 xlogic_ref ref_clk 0 0 vdd_bench vdd_bench ref_clk_logic sky130_fd_sc_hd__buf_1
 
 * band code, one DC source a bit, set by the control section; code 32 while the reference settles
+* All six are plain DC sources: alter sets a source's DC value only, and a PWL source
+* would keep its waveform and hold its bit whatever the search asks.
 vb0 i0 0 0
 vb1 i1 0 0
 vb2 i2 0 0
 vb3 i3 0 0
 vb4 i4 0 0
-vb5 i5 0 pwl(0 0 {ramp} {vdd})
+vb5 i5 0 {vdd}
 xbuf0 i0 0 0 vdd_bench vdd_bench band0 sky130_fd_sc_hd__buf_1
 xbuf1 i1 0 0 vdd_bench vdd_bench band1 sky130_fd_sc_hd__buf_1
 xbuf2 i2 0 0 vdd_bench vdd_bench band2 sky130_fd_sc_hd__buf_1
@@ -69,7 +71,7 @@ xpre vdd_bench 0 pre_clk pre_en clk_div prescaler
 cwire_div clk_div 0 4f
 xdiv_load clk_div 0 0 vdd_bench vdd_bench div_buf sky130_fd_sc_hd__buf_1
 
-.save v(vco_p) v(vco_n) v(vdd)
+.save v(vco_p) v(vco_n) v(vdd) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
 .tran 20p 1.2u 0 50p
 
 .control
@@ -123,6 +125,17 @@ while k < trials
   if tnow < tend - 1p | tnow > tend + 0.1n
     set bad_stop = 1
     echo "the stop at $&tend was not taken; the run stands at $&tnow"
+  end
+  * each pin must carry its trial bit, or the window read another code
+  let bit = 0
+  while bit < 6
+    let want = vsupply*(floor(trial/2^bit) - 2*floor(trial/2^(bit + 1)))
+    meas tran pin find v(band$&bit) at=$&tend
+    if abs(pin - want) > 0.1*vsupply
+      set bad_window = 1
+      echo "window $&k: band$&bit reads $&pin V where code $&trial sets $&want V"
+    end
+    let bit = bit + 1
   end
   let vd = v(vco_p) - v(vco_n)
   let tw = tstart + 6n

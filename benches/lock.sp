@@ -6,7 +6,7 @@ nascent-clock lock from reset, band search included
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-* largest time step, checked against 20 ps (see the README's CI section)
+* largest time step, checked against 20 ps (see the document on bench cost)
 .param tmax=50p
 * 216 cycles after reset: a run with no lock then reads its own length, past the 200 allowed.
 .tran {tmax} 7.07u

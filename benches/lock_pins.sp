@@ -6,7 +6,7 @@ nascent-clock lock with the band code on pins
 .include whole_circuit.inc
 
 .save v(clk_out) v(xdut.xpll.vctrl) i(vsupply)
-* largest time step, checked against 20 ps (see the README's CI section)
+* largest time step, checked against 20 ps (see the document on bench cost)
 .param tmax=50p
 .tran {tmax} 2.75u
 

@@ -2,7 +2,7 @@
 * The deck sets band_code, force, open_hold, trelease, treset, step_cycle and step_s.
 
 * KLU takes the same time points as ngspice's default solver in about 17% less CPU time
-* (the README's CI section has the comparison).
+* (the document on bench cost has the comparison).
 .option klu
 
 * supply through the package

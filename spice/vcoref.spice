@@ -24,7 +24,7 @@ xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=
 
 * V_ref and the bias currents
 * Copies of a PTAT and a CTAT current meet in xrv, so vref is a resistor ratio
-* times a blend of Delta-Vgs and Vgs, about 85% PTAT.
+* times a blend of Delta-Vgs and Vgs, about 83% PTAT.
 .subckt vco_bias vdd vss vref ntail db nbias_r
 * PTAT core, 1:8 in weak inversion, 35 k, about 2.2 uA
 * l = 1 um keeps the 0.8 V drain difference of xna and xnb from adding a DIBL

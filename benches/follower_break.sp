@@ -1,8 +1,8 @@
-follower stability: the transconductor's dummy follower, broken at xb2's gate
+follower break: the transconductor's dummy follower, broken at xb2's gate
 
-* The follower's loop is inside tiacp, so the bench carries a copy of its follower and
-* switches with xb2's gate brought out; every other device is the block's own. The copy
-* must follow spice/tiacp.spice.
+* The follower's loop is inside tiacp, so the bench carries a copy of tiacp with xb2's gate
+* brought out; every other device is the block's own. The copy must follow
+* spice/tiacp.spice. It checks follower_loop, which reads the drawn core closed, by hand.
 .include ../spice/isoinv.spice
 .include ../spice/sampler.spice
 .include ../spice/lpf.spice
@@ -10,8 +10,8 @@ follower stability: the transconductor's dummy follower, broken at xb2's gate
 .subckt tiacp_split vdd vss inp inn pulse vctrl dummy gate
 xrb vdd nb vss sky130_fd_pr__res_high_po w=0.35 l=355
 xnb nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9
-xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=9
+xt1 s1 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=9 m=9
+xt2 s2 nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=9 m=9
 xm1 d1 inp s1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xm2 out inn s2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrd s1 s2 vss sky130_fd_pr__res_high_po w=0.69 l=30
@@ -29,7 +29,7 @@ xb1 bm vctrl bs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48
 xb2 dummy gate bs vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xb3 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb4 dummy bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbt bs nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
+xbt bs nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=6 m=6
 xcd dummy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends tiacp_split
 

@@ -1,4 +1,4 @@
-# Block bench cost
+# Bench cost
 
 Every block bench is one ngspice run on one thread, and almost all of its CPU time goes
 into evaluating the transistor models at each accepted time point. Each tran run in these
@@ -176,3 +176,151 @@ row covers.
 pulse_crossing and sscore_pulse keep two warm-up reference cycles before the first
 measured one, about 30% of each measuring run. Starting the phase steps a cycle earlier
 would change the stimulus that reaches the core, so we left it.
+
+## Phase step with its twin
+
+phase_step now runs its deck twice side by side, with the step and without it, and reads
+the step from the difference. The step comes at cycle 64 of 108 rather than 100 of 144,
+which pays for most of the twin. We tried a larger step and an earlier one at typ on the
+circuit of commit 64cf4f8 (`signoff sim signoff/nascent_clock.toml phase_step --corner typ`
+in a copy of the tree with the deck's parameters changed, one thread a run, with five
+other runs on the machine):
+
+| Largest step, step cycle, run cycles | Settle to 2% | Overshoot | Final shift | Twin's drift before the step | Wall seconds a run |
+|---|---|---|---|---|---|
+| 20 ps, 64, 108 (the CI setting) | 15 cycles | 27.53% | 49.988 ps | 0.489 ps | about 490 |
+| 50 ps, 64, 108 | 28 cycles | 25.67% | 50.211 ps | 1.275 ps | 360 |
+| 50 ps, 48, 92 | 18 cycles | 26.93% | 50.145 ps | 14.46 ps | 316 |
+
+The 20 ps figure is from a hand run of the same deck in the session before (the wall time
+is that of the slow_cold run below). At 50 ps the settling moved by 13 cycles and the
+overshoot by 1.9 points, far more than the cycle and the point that we allow a cut, so the
+step runs stay at 20 ps. At cycle 48 the twin is still pulling in (14 ps over the 8 cycles
+before the step), so the step stays at cycle 64. A 108-cycle run at 20 ps took 490 s at
+slow_cold and the VCO-only band-code search 80 s, so phase_step costs about 18 CPU minutes
+a corner.
+
+## Whole-circuit benches and CI time
+
+CI does not fit in the hour we aimed for. The table gives each bench's wall-clock
+minutes in the clean-clone run of commit 26396d8 through `.ci/run` (an empty HOME, 8
+cores, nothing else running), read from the run folders' file times. Its circuits and
+benches are those of commit d772cd1, whose figures are in the results above and which it
+read again to the last digit. Each run is one ngspice on one thread, so its wall time is
+at least its CPU time. The whole `.ci/run` took 4568 s (76 minutes), against 100 minutes
+for the same run of commit 5c19c1a, mostly because the whole-circuit decks now use KLU.
+The run of d772cd1 took 4751 s with two 10 ps hand runs and a schematic lock_pins run on
+the machine for its first 45 minutes.
+
+| Bench | Runs | Minutes, all runs | Minutes, longest run |
+|---|---|---|---|
+| mc | 9 | 157 | 18 |
+| vco_sweep | 15 | 131 | 11 |
+| phase_step | 3 | 92 | 32 |
+| lock | 3 | 63 | 21 |
+| pulse_crossing | 12 | 48 | 4 |
+| vco_passives | 3 | 34 | 16 |
+| vco_drift | 3 | 18 | 7 |
+| vco_ref_step | 1 | 14 | 14 |
+| vco_start | 3 | 9 | 3 |
+| lock_pins | 1 | 8 | 8 |
+| sscore_pulse, sampler_sweep, refbuf_timing, sscore_dc | 12 | 9 | 1 |
+| startup, stability, prescaler_div, lpf_preset | 12 | 1 | 0.3 |
+| All | 77 | 584 | |
+
+The whole circuit costs about 3 CPU minutes a simulated microsecond at 50 ps steps with
+every core busy (mc: 5.8 us in 18 minutes), and 2.6 with few other runs (lock_pins:
+2.75 us in 7.2 minutes on the default solver). Almost all of it is the transistor models'
+evaluation at each time point: over the first 0.8 us of lock_pins, 80 of the 115 CPU
+seconds were matrix load, and the time points sit at the 50 ps largest step throughout.
+Cutting CI to the hour needs fewer simulated microseconds of the whole circuit or a
+circuit that is cheaper to evaluate, not a looser step (below).
+
+What we cut and how each cut was checked:
+
+| Cut | Check |
+|---|---|
+| phase_step: no whole-circuit band search (4.4 us a corner) | the code is the VCO sweep's nearest to 384 MHz; the bench fails if the loop is not locked before the step |
+| Block benches: larger steps and shorter spans (pulse_crossing, sscore_pulse, sampler_sweep, refbuf_timing) | side-by-side runs at two corners, every figure within a tenth of its margin (the document on block bench cost) |
+| lock, lock_pins and mc: 50 ps steps, trtol 7 | lock_pins, lock and mc at typ against 20 ps and 10 ps runs (below) |
+| Whole-circuit decks on KLU (`.option klu` in benches/whole_circuit.inc) | lock at typ against the default solver (below); the VCO sweep took as long with KLU (361 against 354 CPU seconds at typ, every figure the same), so the block benches keep the default |
+| Device bypass (`.option bypass=1`) | tried and dropped: 22% faster, but lock_pins then did not lock (the note on device bypass) |
+| vco_close_drift, 30 CPU minutes a corner | run by hand; lock's reset_to_lock holds the same drift in CI |
+
+The side-by-side runs below are at typ, each one ngspice on one thread, with 5 to 8 other
+runs on the machine; CPU minutes are user time. The first lock_pins table is of an older
+circuit (commit 9c7b1a8, band code 33, 2.75 us):
+
+| Step, trtol | Period error | vctrl | CPU minutes |
+|---|---|---|---|
+| 10 ps, 1 | 0.00043 % | 0.912 V | 46 |
+| 50 ps, 7 (the CI setting) | 0.0016 % | 0.924 V | about 15 |
+| 100 ps, 7 | 0.0028 % | 0.964 V | 9 |
+
+The others are of the circuit of commit 6cb7d39 (the VCO reference with the slow tails on
+the PTAT core's diode), with the sampling core extracted as in CI, and mc is its first
+mismatch sample. A tenth of each row's margin is given against the finer run.
+
+| lock_pins (code 33, 2.75 us) | Period error | vctrl | CPU minutes |
+|---|---|---|---|
+| 10 ps, trtol 7, default solver | 0.00059 % | 0.8775 V | 32.7 |
+| 50 ps, trtol 7, KLU (the CI setting) | 0.00134 % | 0.8901 V | 7.8 |
+| 100 ps, trtol 1 | 0.00108 % | 0.8901 V | 13.8 (67,020 points and 29,348 rejected, against 55,271 at 50 ps) |
+| A tenth of the margin | 0.005 % | no row | |
+
+| lock (7.07 us) | Lock cycles | Period error | vctrl | Power | CPU minutes |
+|---|---|---|---|---|---|
+| 50 ps, KLU (the CI setting) | 147 | 0.00034 % | 0.9179 V | 1.6013 mW | 18.6 |
+| 50 ps, default solver | 144 | 0.00087 % | 0.9178 V | 1.6013 mW | 22.4 |
+| 20 ps, KLU | 140 | 0.00051 % | 0.9067 V | 1.5998 mW | 38.6 |
+| 10 ps, KLU, minbreak 10 fs | 146 | 0.00053 % | 0.9054 V | 1.5995 mW | 71.6 |
+| A tenth of the margin, against 10 ps | 5 | 0.005 % | no row | 0.09 mW | |
+
+| mc, sample 1 (5.8 us) | Residual | Spur | CPU minutes |
+|---|---|---|---|
+| 50 ps, KLU (the CI setting) | -0.646 MHz (band code 34) | -41.61 dBc | 16.8 |
+| 20 ps, KLU | +0.077 MHz (band code 34) | -41.71 dBc | 33.1 |
+| 10 ps, KLU, minbreak 10 fs | -2.236 MHz (band code 35) | -41.71 dBc | 57.0 |
+| A tenth of the margin, against 10 ps | 0.58 MHz | 0.17 dB | |
+
+KLU takes the same time points as the default solver (16,083 accepted in both over the
+first 0.8 us of lock_pins, with 71 s of matrix load against 80 s and 13 s of factoring
+against 19 s) and moves no lock figure by more than a tenth of its margin.
+
+At 50 ps lock agrees with 10 ps on every row, lock_cycles by one cycle. The 20 ps run's
+140 cycles is the odd one: from cycle 134 to 146 vctrl sits 4.7 to 5.9 mV above its final
+value at 50 ps with either solver, still following the slowed VCO reference, while at 20 ps
+it stays within 4.5 mV from cycle 134 on, so where vctrl last crosses the edge of its 5 mV
+window moves by several cycles with small differences in its trajectory. The figure is
+therefore good to a few cycles at any step, and the 54-cycle margin covers that. The
+50 ps runs move the free-running frequency by about 0.7 MHz against the finer runs (the
+residual by 0.72 MHz against 20 ps, vctrl by 11 to 13 mV). mc's spur agrees at every step,
+but at 10 ps the search's last decision went the other way (band code 35, against 34 at
+50 and 20 ps), so the residual moved by about a band step, 1.59 MHz against the 0.58 MHz
+that a tenth of its margin allows. This sample's code 34 sits on the search's decision
+edge, and a shift of 0.2% in the ring's simulated frequency is enough to flip it. The
+residual at 50 ps is therefore good to about one band step (2.4 to 3.5 MHz), which the
+figures of the last runs (at most 3.1 MHz from 384 MHz, against 8) would still meet, but
+that is an estimate, and mc stays on signoff/pending as whole_circuit_step_size. mc at
+20 ps would double its 218 CPU minutes. The 10 ps runs need `.option minbreak=1e-14`: without it
+both lock and mc stopped at 1.968 us on a time step too small in a dac_bridge output, as
+the earlier 10 ps runs of mc did.
+
+phase_step keeps 20 ps steps with ngspice's default trtol. Hand runs of its deck at typ
+(band code 33, the VCO netlist of commit 5c19c1a, which is the present one, with the
+band-search logic of 2224a88, on ngspice's default solver, each run 144 cycles, read with
+the drift check lifted,
+since every one of them drifted before the step) gave:
+
+| Largest step, trtol | Peak overshoot | Drift over the 8 cycles before the step | Shift over the last 8 cycles | CPU minutes |
+|---|---|---|---|---|
+| 10 ps, 1 | 28.98 % | 0.418 ps | 53.37 ps | 73 |
+| 20 ps, 1 (the CI setting) | 28.72 % | 0.426 ps | 53.33 ps | 41 |
+| 50 ps, 7 | 28.58 % | 2.13 ps | 53.06 ps | 21 |
+
+At 20 ps every cycle of the response lies within about 0.1 ps of the 10 ps run, and the
+overshoot within 0.3 points. At 50 ps the cycle means scatter by 1 to 2 ps, more than
+the 1 ps band that settling is read against, so the step runs stay at 20 ps. (The CPU
+minutes are user time; these hand runs used two threads each.) Cutting CI to
+the hour needs a circuit that is cheaper to simulate: the VCO alone is 178 of the 364
+transistors, and the timing logic of its reference about 60 of them.

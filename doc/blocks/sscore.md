@@ -197,17 +197,20 @@ Not run yet: the core with the real ring (the VCO is being redesigned), mismatch
 
 The follower in tiacp (xb1 to xb4, tail xbt) holds the dummy node at vctrl while the output switch is off. Its output, dummy, returns to xb2's gate, so it is a unity-gain loop. Its load is the dummy node with xcd and the dummy switches, the transconductor's output node through the dummy switches (pulse off), and vctrl with the loop filter behind it.
 
-The follower_stability testbench breaks the loop at xb2's gate with a zero-volt source and a current source beside it, and combines the voltage and current runs by Middlebrook's double injection, as the stability testbench does for the reference buffer. The loop sits inside tiacp, so the testbench carries a copy of tiacp with xb2's gate on a port of its own. The copy has to be kept equal to the block's netlist by hand. The inputs come from the isolation inverters and the sampler in hold, and the filter's preset is released. vctrl has no DC path with the pulse off, so 10 Gohm from vdd/2 sets its operating point.
+We read the loop on the drawn core itself. The loop closes inside the core, where no source can be put in series with xb2's gate, so the follower_loop testbench drives a small AC current into vctrl and reads the follower's closed response H = v(dummy)/v(vctrl). For a unity follower H = T / (1 + T), so the loop gain is T = H / (1 - H), and the phase margin is read at its unity crossing. The inputs come from 0.45 V through 2 kohm, as from the ring, the sampler is in hold, the pulse is off and the filter's preset is released. vctrl has no DC path with the pulse off, so 10 Gohm from vdd/2 sets its operating point, with its pole far below the loop's band.
 
-The closed-loop check runs the loop whole, drives a small AC current into vctrl and reads the peaking of v(dummy)/v(vctrl) over its low-frequency value. The peaking that the measured loop gain predicts, |T/(1 + T)|, is printed beside it.
+The follower_break testbench checks that reading by hand. It breaks the loop at xb2's gate with a zero-volt source and a current source beside it and combines the voltage and current runs by Middlebrook's double injection, as the stability testbench does for the reference buffer. It carries a copy of tiacp with xb2's gate on a port of its own, which has to be kept equal to the block's netlist by hand, so it runs on the schematic only and holds no row.
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Phase margin (deg), at least 60 | 72.7 | 74.8 | 69.4 |
-| Unity-gain frequency (MHz) | 153.5 | 140.4 | 171.9 |
-| Low-frequency loop gain (dB) | 25.8 | 26.5 | 33.4 |
-| Closed-loop peaking predicted from the loop gain (dB) | 0.051 | 0.012 | 0.136 |
-| Closed-loop peaking, loop whole (dB) | 0.062 | 0.009 | 0.168 |
-| dummy less vctrl at the operating point (mV) | 3.6 | -1.6 | 8.2 |
+| Phase margin (deg), at least 60, drawn core, closed response (row) | 74.4 | 76.9 | 70.2 |
+| Unity-gain frequency (MHz), drawn core | 131.8 | 122.7 | 146.1 |
+| Low-frequency loop gain (dB), drawn core | 27.0 | 27.2 | 34.9 |
+| Closed-loop peaking (dB), drawn core | 0.010 | 0.006 | 0.094 |
+| dummy less vctrl at the operating point (mV), drawn core | 3.4 | -1.4 | 7.6 |
+| Phase margin (deg), schematic, closed response | 73.2 | 75.2 | 69.9 |
+| Phase margin (deg), schematic, loop broken at the gate | 72.7 | 74.8 | 69.4 |
+| Unity-gain frequency (MHz), schematic, closed response | 165.6 | 151.2 | 187.9 |
+| Unity-gain frequency (MHz), schematic, loop broken at the gate | 153.5 | 140.4 | 171.9 |
 
-Every figure is from `signoff sim signoff/nascent_clock.toml follower_stability --corner C` on the schematic, circuit of commit 9eb0cb1. The peaking read with the loop whole agrees with the peaking that the broken loop predicts to within 0.03 dB at every corner, which is what a margin near 70 deg gives. Each run took about 2 CPU seconds. The crossings of temperature and supply were not run.
+The drawn-core figures are from `signoff sim signoff/nascent_clock.toml follower_loop --corner C`, and the schematic ones from the same command with `--schematic` and from `signoff sim signoff/nascent_clock.toml follower_break --corner C`, all on the circuit of commit 64cf4f8. On the same schematic the closed response reads the margin 0.4 to 0.5 deg high and the unity-gain frequency 8 to 9% high against the broken loop, because the input reaches the output through the mirror (xb3, xb4) while the feedback does not, so H / (1 - H) is not quite the gate-to-gate loop gain. The margin stays above 69 deg either way. Each run takes about 2 CPU seconds. The crossings of temperature and supply were not run.

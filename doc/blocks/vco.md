@@ -192,13 +192,22 @@ The deck costs about 30 CPU minutes a corner, so it is run by hand and has no ro
 
 The runs before the fix are the deck's closed run alone (`signoff sim signoff/nascent_clock.toml vco_close_drift --corner ...`, before the twin was added), and the fast_hot figure of the present netlist is from a hand copy of that closed run with the currents into pbias saved. The typ figure of the present netlist is the whole deck, twin included (32 CPU minutes), and its twin read +0.007%, inside the 0.01% that the known answer allows but with little to spare. An earlier reading of the fast loop from 0.9 to 2.5 us drifted +0.18% at typ and +0.20% at fast_hot, because vref was still settling by about 0.3% there, which is why the close comes at 2.6 us and the windows start 1.25 us after it. That walk came from the slow tails' gates on the PTAT core's diode; with their own diode vref settles by 0.5 us, and vco_close_drift has not been run on that netlist.
 
-### Whole circuit, lock from reset
+### Tuning lag, vco_tune_lag
 
-`signoff sim signoff/nascent_clock.toml lock --corner fast_hot -j 1` with the present netlist (the VCO from its schematic, the sampling core from its extracted layout) settled at cycle 143 (lock_cycles, at most 200), with a period error of 0.0016% (at most 0.05%), vctrl at 0.971 V, band code 34 and 2.12 mW. The clean-clone run of the netlist before the fix had not settled within the run at fast_hot, because vctrl crept by 1.3 mV a cycle.
+The sampling loop's arithmetic takes the ring frequency as following vctrl at once. It does not: the tuning cell's mirrors and weak-inversion diodes and the ring's rail each add lag. vco_tune_lag drives three 20 mV tones (3.2, 10 and 32 MHz) onto vctrl through about the filter's source impedance, at band code 32 with the reference slowed as after the loop closes, and reads the tuning cell's output current, the ring's rail and the ring's frequency from the ring's edges. The deck runs twice with the tones of opposite sign, and the difference of the two runs carries the tones alone, so the reference's 32 MHz ripple and the settling cancel. Each path is fitted as a single pole and as a pole with a pure delay.
 
-### Whole circuit, lock with the band code on pins
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Ring's lag at 3.2 MHz (deg) | 5.96 | 4.01 | 7.66 |
+| Single-pole fit, vctrl to ring frequency (ns) | 5.42 | 3.37 | 7.91 |
+| Pole and delay, vctrl to ring frequency (ns) | 2.24 and 2.17 | 1.35 and 1.68 | 3.38 and 2.50 |
+| Single-pole fit, tuning cell's current alone (ns) | 4.63 | 2.9 | 7.1 |
 
-The lock_pins deck forces band code 34, the code nearest 384 MHz at typ before this revision. The code nearest 384 MHz at typ is now 33. In a hand run of vco_sweep at typ with every swept code printed, code 34 ran at 381.8 MHz, 2.2 MHz below 384 MHz and well inside the fine range, so the deck should still lock, with vctrl about 35 mV higher. The whole circuit was not run for this revision.
+The typ column is from `signoff sim signoff/nascent_clock.toml vco_tune_lag --corner typ` on the circuit of commit 64cf4f8 (schematic, about 6 CPU minutes a sign), and the other two from the same command on the VCO netlist of commit 9eb0cb1, which is the same. Most of the lag is the tuning cell's (a pole near 34 MHz at typ from the wide mirror devices at 7.7 uA), and the rail adds about 0.5 ns. The lag is largest at fast_hot, where the tails run on less current. The bench has no row, so CI does not run it. The note on the phase step's settling compares the loop's step predicted with this lag against the transistors.
+
+### Whole circuit
+
+lock, lock_pins, mc and phase_step run the VCO inside the whole circuit at every corner in CI, and their figures are in the README's results. phase_step finds its band code with a VCO-only binary search (benches/band_code.sp) at mid fine control, with the sampling core clocked as its load.
 
 ## Without a reference clock
 
@@ -239,11 +248,10 @@ Reading every frequency over a whole reference period made a vco_sweep run end a
 
 ## Not run
 
-- vco_sweep at slow_cold and fast_hot themselves and at six of their eight crossings, and vco_passives at typ (both swaps). Hand-run decks of the same sweep at slow_cold transistors with low passives and at fast_hot transistors with high passives agreed with the command bench to 0.1 MHz.
-- With the present netlist, vco_ref_step and vco_start at slow_cold, and vco_sweep (ripple) at every corner.
-- vco_close_drift through `signoff sim` at fast_hot and slow_cold with the present netlist (the fast_hot figure is from a hand copy of the closed run, and slow_cold has none).
+- vco_close_drift through `signoff sim` at slow_cold and fast_hot with the present netlist (the fast_hot figure is from a hand copy of the closed run, and slow_cold has none). It has no row, so CI does not run it.
+- vco_ref_step at slow_cold and fast_hot. Its row runs at typ only, and the reference's feedforward at the other corners is seen through phase_step's overshoot.
+- vco_tune_lag in CI. It has no row, and its figures above are hand runs.
 - Mismatch. The VCO rows run without it. The two-speed reference adds one hazard for mc: the amplifier's offset differs between the two speeds, so the reference current can creep by a fraction of a percent over some microseconds after the loop closes, which the sampling loop tracks.
 - vco_drift at the supply crossings, and vco_start at any crossing.
 - vco_codes (all 64 codes after the reference has settled), which no row reads.
 - Phase noise of the ring and the reference's own noise for the model.
-- The whole circuit with the present netlist, apart from the lock from reset at fast_hot (lock at typ and slow_cold, lock_pins, mc and phase_step).

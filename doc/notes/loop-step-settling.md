@@ -96,3 +96,52 @@ the slowed loop at its balance whatever vctrl does at the close (for example, th
 mode's gain cut by gating the amplifier's output rather than its tails, so that both
 modes balance at the same input), or a step applied some 100 cycles later, which costs
 40% more transient.
+
+### Sixth attempt: the step read against its twin
+
+The walk after the switch-over is the same with or without the step, so phase_step now
+runs its deck twice side by side, once with step_s=0 (the twin), and reads the step from
+the difference of the two runs' per-cycle output timing. The drift check stays, on the
+difference. With the walk cancelled, the step can come as soon as the loop is locked, so
+it moved from cycle 100 of 144 to cycle 64 of 108. At typ the same pair of decks read
+14 cycles, 27.19% and 50.005 ps with the step at cycle 100, and 15 cycles, 27.53% and
+49.988 ps at cycle 64, within the cycle and the point we allowed the move. The band code
+now comes from a VCO-only binary search in the same bench (benches/band_code.sp), and the
+bench fails when the code's free-running frequency is more than one band step from
+384 MHz.
+
+Hand runs (`signoff sim signoff/nascent_clock.toml phase_step --corner C`, circuit of
+commit 64cf4f8, sampling core extracted, 20 ps, one thread a run):
+
+| Corner | Code | Twin's drift before the step | Drift of the difference | Settle to 2% | Overshoot | Final shift |
+|---|---|---|---|---|---|---|
+| typ | 33 | 0.489 ps | 0.028 ps | 15 cycles | 27.53% | 49.988 ps |
+| slow_cold | 29 | 0.450 ps | 0.025 ps | 15 cycles | 29.08% | 49.963 ps |
+| fast_hot | 33 | 0.025 ps | 0.014 ps | 12 cycles | 28.66% | 49.999 ps |
+
+The typ run is from the session before, on the same deck and circuit. Every step row is
+met (at most 20 cycles, at most 30%, 49 to 51 ps), but the overshoot keeps under a point
+of margin at slow_cold, and the 22% we aimed for is not reached at any corner.
+
+### Prediction with the tuning lag
+
+The tuning path's lag (vco_tune_lag, in the VCO's document) went into
+nascent_clock/model.py as a pole and a delay between vctrl and the ring frequency. With
+each corner's factors (K_PD from sampler_sweep, Gm and the pulse from pulse_crossing, the
+pulse's delay after the sample, Kvco from vco_sweep, and R, C1 and C2 read from vctrl's
+admittance in vco_tune_lag), the model gives, as settling cycles and overshoot:
+
+| Corner | Without the lag | Single pole | Pole and delay | Transistors, step at 100 | Transistors, step at 64 |
+|---|---|---|---|---|---|
+| typ | 15, 18.7% | 15, 22.7% | 15, 21.7% | 14, 27.2% | 15, 27.5% |
+| slow_cold | 17, 21.2% | 17, 24.4% | 17, 24.0% | 17, 28.7% | 15, 29.1% |
+| fast_hot | 13, 21.5% | 12, 30.2% | 13, 26.8% | 12, 28.9% | 12, 28.7% |
+
+The factors at typ were K_PD 0.3116 V/rad, Gm 103.0 uA/V, a 1.449 ns pulse 4.76 ns after
+the sample and Kvco 60.23 MHz/V; at slow_cold 0.2197 V/rad, 103.2 uA/V, 1.790 ns, 5.51 ns
+and 66.82 MHz/V; at fast_hot 0.3724 V/rad, 112.5 uA/V, 1.266 ns, 4.58 ns and
+61.98 MHz/V. The transistors' columns are the twin readings of commit 9eb0cb1 (step at
+cycle 100) and of the hand runs above. The lag closes half of the gap at fast_hot and
+about a third at typ and slow_cold, and the model still settles in about the same number of
+cycles as the transistors. Some 4 to 5 points of overshoot at typ and slow_cold are not
+yet accounted for. Cutting the lag waits for the core's next drawing.
