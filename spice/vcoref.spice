@@ -143,7 +143,7 @@ xcs cs vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * loop amplifier, degenerated PMOS pair with a symmetrical load into pbias
 * cs above vref means too much current, so the output then sources into pbias.
 * 2.2 uA tails cap a bad early sample at about 40 mV of pbias a period, and the
-* 135 k gives 5.7 uS, near critical damping at typ. The l = 4 um NMOS mirrors
+* 135 k gives about 12 uS into pbias, as both halves reach it. The l = 4 um NMOS mirrors
 * and the PMOS mirror at the copy's density keep the offset under 5 mV.
 xot1 amp_t1 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xot2 amp_t2 ptail vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -12,7 +12,7 @@ A copy of one ring-mirror unit (xcopy, the ring mirror has 45 of them) charges o
 
 The copy is cascoded by the two steering devices themselves: the one that conducts has its gate at pcas_sw, the other at vdd. Because a saturated PMOS cannot conduct from one plate back into the other, the two plates are never shorted during the hand-over, and the copy's drain stays at the same voltage throughout the period.
 
-A degenerated PMOS pair compares cs with vref and integrates the difference as a current onto the held gate pbias. The amplifier's input only moves when cs is refreshed, and at balance the refreshed value equals the old one, so almost no charge reaches pbias from one period to the next. pbias has 1.37 pF to vdd and 0.73 pF to vss, besides about 1.4 pF of mirror gates. We split it that way so that a supply ramp leaves pbias near vdd - 0.7 V, its working point, instead of at vss (full current) or vdd (no current). The amplifier's tails are only 2.2 uA a side, so a bad sample in the first periods moves pbias by at most about 40 mV a period, and its 135 kohm of degeneration sets Gm near 5.7 uS, which puts the loop near critical damping at typ.
+A degenerated PMOS pair compares cs with vref and integrates the difference as a current onto the held gate pbias. The amplifier's input only moves when cs is refreshed, and at balance the refreshed value equals the old one, so almost no charge reaches pbias from one period to the next. pbias has 1.37 pF to vdd and 0.73 pF to vss, besides about 1.4 pF of mirror gates. We split it that way so that a supply ramp leaves pbias near vdd - 0.7 V, its working point, instead of at vss (full current) or vdd (no current). The amplifier's tails are only 2.2 uA a side, so a bad sample in the first periods moves pbias by at most about 40 mV a period, and its 135 kohm of degeneration sets the output current per volt near 12 uS, since both halves of the pair reach pbias. The fast loop then overshoots a small vref step by 13.5% at typ and 23% at fast_hot (vcoref_step, below), more than the critical damping we designed for.
 
 | Quantity | Value at typ |
 |---|---|
@@ -22,7 +22,7 @@ A degenerated PMOS pair compares cs with vref and integrates the difference as a
 | Ring mirror, 45 units | about 310 uA |
 | Hold capacitance on pbias | 1.37 pF to vdd, 0.73 pF to vss, about 1.5 pF of gates |
 | Sample capacitor cs | 200 fF |
-| Loop amplifier, cp_en low | PMOS pair, 2.2 uA a side, 135 kohm between the sources, Gm about 5.7 uS |
+| Loop amplifier, cp_en low | PMOS pair, 2.2 uA a side, 135 kohm between the sources, about 12 uS into pbias |
 | Loop amplifier, cp_en high | about 3 nA a side, Gm about 0.03 uS |
 
 ### Two speeds
@@ -205,6 +205,24 @@ The sampling loop's arithmetic takes the ring frequency as following vctrl at on
 
 The typ column is from `signoff sim signoff/nascent_clock.toml vco_tune_lag --corner typ` on the circuit of commit 64cf4f8 (schematic, about 6 CPU minutes a sign), and the other two from the same command on the VCO netlist of commit 9eb0cb1, which is the same. Most of the lag is the tuning cell's (a pole near 34 MHz at typ from the wide mirror devices at 7.7 uA), and the rail adds about 0.5 ns. The lag is largest at fast_hot, where the tails run on less current. The bench has no row, so CI does not run it. The note on the phase step's settling compares the loop's step predicted with this lag against the transistors.
 
+### Reference loop step, vcoref_step
+
+The deck runs the reference alone, because a running ring would cost about 100 times the CPU time over the slow loop's tens of microseconds. vco_bias, vco_scl and vco_tune are the VCO's own subcircuits, and the ring mirror, the vmid divider and the floor resistor are copies of the VCO's lines. A res_high_po of about 3.2 kohm stands in for the ring, which behind the cascode only sets the mirror's drain. ref_clk comes from the reference buffer on a 32 MHz sine through 50 ohm. A 200 nA current into vref's resistor steps vref by about 2% (12.5 mV at typ), and each run is read against a twin without the step. The response is the ring mirror's charge over each reference period. With cp_en low the step comes at 1.5 us and 64 periods are read. With cp_en high the loop closes at 1 us, the step comes 1 us later, while the loop still walks from the switch-over, and 1280 periods are read in blocks of eight. Settling is to within 2% of the step, counted in reference cycles from the step.
+
+The amplifier integrates until the plate's end voltage equals vref, so the mirror current must end exactly Delta vref / vref higher at either speed. That is the known answer: the deck withholds every figure when the fast loop ends more than 10% away from it, and it judges the slow response against the fast loop's final value. The slow settling is withheld when the response is still outside 2% over the last 32 periods.
+
+| Corner | cp_en low, overshoot (%) | cp_en low, settling (cycles) | Final over Delta vref / vref | cp_en high, overshoot (%) | cp_en high, settling (cycles) | cp_en high, response after 1280 cycles over final |
+|---|---|---|---|---|---|---|
+| typ | 13.5 | 10 | 0.985 | 12.5 | not settled | 1.108 |
+| slow_cold | not read | not read | not read | 0 | not settled | 0.926 |
+| fast_hot | 23.2 | 13 | 0.984 | 8.3 | not settled | -5.6 |
+
+The figures come from the schematic, `signoff sim signoff/nascent_clock.toml vcoref_step --corner ...` on this deck and the circuit of commit 64cf4f8. A run costs about 13 CPU minutes, nearly all of it in the two slow runs (40 us each at a 0.25 ns maximum step). At 1 ns the per-period charge jumped by up to 15% in some periods, and at 0.25 ns the slow run showed no such jump.
+
+We aimed for at most 10% of overshoot at each speed, the step of a second-order loop with the specification's 60 deg phase margin for every feedback amplifier, and at least 200 cycles to settle at the slow speed, ten times the sampling loop's settling, so that the reference's share of a phase step comes out slowly enough to be tracked. The fast loop misses the 10% at typ and fast_hot. The slow loop had not settled within the 1280 cycles read at any corner, so no settling figure is given. At typ its response rose to 1.12 of the final value near cycle 600 and then wandered between 0.96 and 1.07, and at fast_hot the response read -5.6 times the final value at the end of the run, which a linear loop cannot give, so the slow reading at fast_hot is not to be trusted until the twin's difference is understood. The slow_cold run was of an earlier version of the deck, whose fast figures were lost to a printing error. The deck holds the reference's subcircuits rather than the vco cell, so signoff would not count its figures towards a row about the vco, and it has no row yet (see Not run).
+
+We checked the fast reading against the loop's arithmetic. Per reference period the loop gain is k = Gm T / C_hold x g T / C_ref, with g the copy's transconductance. The amplifier's output current per volt is Gm = 2 / (135 kohm + 2/gm), about 12 uS at typ, because both mirrors carry the differential current to pbias. With C_hold about 3.6 pF, g = 48.5 uS (read from the step, 2.49 uA of mirror current for 1.14 mV of pbias) and C_ref about 356 fF with its switches, k is about 0.44. A discrete-time model of the loop (the amplifier integrating onto pbias, the plate charging for one period and sharing its charge with cs in the next) gives 13% overshoot and 9 cycles at k = 0.40 and 19% and 12 cycles at 0.45, against 13.7% and 10 cycles read from a hand run of the fast step at typ. The fast loop is therefore underdamped at typ, and more so at fast_hot. With the slow tails at about 3 nA, the same model gives k near 0.003, no overshoot and about 1300 cycles to 2%.
+
 ### Whole circuit
 
 lock, lock_pins, mc and phase_step run the VCO inside the whole circuit at every corner in CI, and their figures are in the README's results. phase_step finds its band code with a VCO-only binary search (benches/band_code.sp) at mid fine control, with the sampling core clocked as its load.
@@ -251,6 +269,7 @@ Reading every frequency over a whole reference period made a vco_sweep run end a
 - vco_close_drift through `signoff sim` at slow_cold and fast_hot with the present netlist (the fast_hot figure is from a hand copy of the closed run, and slow_cold has none). It has no row, so CI does not run it.
 - vco_ref_step at slow_cold and fast_hot. Its row runs at typ only, and the reference's feedforward at the other corners is seen through phase_step's overshoot.
 - vco_tune_lag in CI. It has no row, and its figures above are hand runs.
+- vcoref_step with a slow window long enough to settle (1280 cycles was too short at every corner), its fast figures at slow_cold, and a deck that instantiates the vco cell itself, which a row about the vco needs.
 - Mismatch. The VCO rows run without it. The two-speed reference adds one hazard for mc: the amplifier's offset differs between the two speeds, so the reference current can creep by a fraction of a percent over some microseconds after the loop closes, which the sampling loop tracks.
 - vco_drift at the supply crossings, and vco_start at any crossing.
 - vco_codes (all 64 codes after the reference has settled), which no row reads.
