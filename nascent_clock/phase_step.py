@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import loop, measure, rawfile, runfolder
+from . import loop, measure, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -60,7 +60,7 @@ def deck(name, header, netlist, settings):
 
 def start(folder, name, text):
     """An ngspice run of the deck text in folder, started and not waited for."""
-    runfolder.one_thread(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = open(folder / f"{name}.log", "w")

@@ -13,8 +13,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import runfolder
-
 ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DECK = ROOT / "benches" / "vco_sweep.sp"
@@ -96,7 +94,6 @@ def run(folder, target, header_text, netlist_path):
     header_path.write_text(swapped_header(header_text, target))
     path = folder / f"vco_sweep_{target}.sp"
     path.write_text(deck(f"vco_sweep with {target} resistors and capacitors", header_path, netlist_path))
-    runfolder.one_thread(folder)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"vco_sweep_{target}.log").write_text(log)

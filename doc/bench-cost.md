@@ -192,15 +192,14 @@ other runs on the machine):
 | 50 ps, 64, 108 | 28 cycles | 25.67% | 50.211 ps | 1.275 ps | 360 |
 | 50 ps, 48, 92 | 18 cycles | 26.93% | 50.145 ps | 14.46 ps | 316 |
 
-The 20 ps figure is from a hand run of the same deck before (the wall time is that of the
-slow_cold run below). All of these runs took two OpenMP threads each, which ngspice uses
-when num_threads is unset (see the note on command benches on two threads); on one thread
-a 20 ps run at typ took 475 s. At 50 ps the settling moved by 13 cycles and the
+The 20 ps figure is from a hand run of the same deck before, and the wall time is that of
+the slow_cold run below. At 50 ps the settling moved by 13 cycles and the
 overshoot by 1.9 points, far more than the cycle and the point that we allow a cut, so the
 step runs stay at 20 ps. At cycle 48 the twin is still pulling in (14 ps over the 8 cycles
-before the step), so the step stays at cycle 64. A 108-cycle run at 20 ps took 475 s at typ on
-one thread and the VCO-only band-code search 78 s, so phase_step costs about 17 CPU minutes
-a corner.
+before the step), so the step stays at cycle 64. A 108-cycle run at 20 ps took 490 s at
+slow_cold and the VCO-only band-code search 80 s, so phase_step costs about 18 CPU minutes
+a corner. signoff starts a command bench with OMP_NUM_THREADS=1 and its own .spiceinit
+through SPICE_USERINIT_DIR, so each of these ngspice runs takes one thread, as its decks do.
 
 ## Whole-circuit benches and CI time
 
