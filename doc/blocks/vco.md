@@ -110,48 +110,56 @@ Across the crossings at typ, -40 C, f(0) moves by 22.7 (484.0 to 506.7) MHz betw
 
 ## Results
 
-Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. cp_en is low in every bench but vco_ref_step and vco_close_drift.
+Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. cp_en is low in every bench but vco_ref_step and vco_close_drift. In signoff's runs the sampling core is its extracted layout. The tables of the band plan, the passives, the drift and the start-up are from the clean-clone CI run of commit b0667a4.
 
 ### Band plan, vco_sweep
 
-| Corner, crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) | Up / down from vdd/2 (MHz) | Ripple (%) | Ring power (mW) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 487.4 | 323.6 | 3.03 | 33 | 60.6 | 0.1579 | 15.9 / 20.5 | 0.0071 | 0.841 |
-| typ, -40 C, 1.7 V | 484.0 | 310.2 | 3.42 | 29 | 62.8 | 0.1634 | 15.8 / 21.9 | 0.0078 | 0.713 |
-| typ, -40 C, 1.9 V | 506.7 | 323.8 | 3.29 | 35 | 56.9 | 0.1481 | 14.8 / 19.4 | 0.0081 | 0.855 |
-| typ, 85 C, 1.7 V | 472.1 | 323.8 | 2.83 | 31 | 61.7 | 0.1604 | 15.8 / 21.2 | 0.0048 | 0.830 |
-| typ, 85 C, 1.9 V | 487.8 | 334.3 | 2.68 | 36 | 60.5 | 0.1571 | 15.7 / 20.6 | 0.0056 | 0.982 |
-| slow_cold, -40 C, 1.9 V | 517.6 | 304.2 | 3.89 | 31 | 58.4 | 0.1518 | 15.5 / 19.6 | 0.0060 | 0.908 |
-| fast_hot, -40 C, 1.9 V | 481.5 | 335.7 | 2.62 | 37 | 57.8 | 0.1506 | 15.3 / 19.4 | 0.0138 | 0.813 |
+| Corner, crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Kvco (MHz/V) | Kvco/f (1/V) |
+|---|---|---|---|---|---|
+| typ, 27 C, 1.8 V | 488.4 | 325.1 | 2.85 | 60.2 | 0.1565 |
+| typ, -40 C, 1.7 V | 486.3 | 312.1 | 3.57 | 62.9 | 0.1641 |
+| typ, -40 C, 1.9 V | 509.9 | 326.0 | 3.04 | 56.7 | 0.1478 |
+| typ, 85 C, 1.7 V | 473.0 | 324.7 | 2.85 | 62.0 | 0.1612 |
+| typ, 85 C, 1.9 V | 488.5 | 334.8 | 2.94 | 59.4 | 0.1552 |
+| slow_cold, -40 C, 1.7 V | 500.9 | 300.4 | 3.53 | 66.8 | 0.1740 |
+| slow_cold, -40 C, 1.9 V | 519.7 | 305.5 | 3.57 | 57.9 | 0.1512 |
+| slow_cold, 85 C, 1.7 V | 495.8 | 319.9 | 3.62 | 63.0 | 0.1637 |
+| slow_cold, 85 C, 1.9 V | 511.5 | 325.8 | 3.16 | 57.2 | 0.1488 |
+| fast_hot, -40 C, 1.7 V | 466.5 | 322.4 | 2.80 | 61.5 | 0.1599 |
+| fast_hot, -40 C, 1.9 V | 484.7 | 336.9 | 2.55 | 57.2 | 0.1491 |
+| fast_hot, 85 C, 1.7 V | 442.2 | 325.2 | 2.49 | 65.9 | 0.1714 |
+| fast_hot, 85 C, 1.9 V | 455.8 | 335.6 | 2.38 | 62.0 | 0.1617 |
 
-The ring power row is judged at typ only. Of the slow_cold and fast_hot runs, only the -40 C, 1.9 V crossings were run for this revision (see Not run).
+The slow_cold corner itself is -40 C and 1.7 V, and fast_hot is 85 C and 1.9 V. Each crossing is a row of its own through `at`. The ring draws 0.848 mW at typ, where its power row is judged.
 
 ### Band plan with the passives swapped, vco_passives
 
-| Transistors (corner) | Passives | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Code nearest 384 MHz | Kvco (MHz/V) | Kvco/f (1/V) |
-|---|---|---|---|---|---|---|---|
-| slow_cold | low | 420.2 | 285.2 | 3.20 | 12 | 67.7 | 0.1762 |
-| fast_hot | high | 534.0 | 349.2 | 2.59 | 46 | 58.4 | 0.1520 |
+| Transistors (corner) | Passives | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Kvco (MHz/V) | Kvco/f (1/V) |
+|---|---|---|---|---|---|---|
+| typ | low | 449.9 | 317.5 | 2.87 | 60.6 | 0.1583 |
+| typ | high | 529.4 | 329.3 | 3.16 | 59.8 | 0.1560 |
+| slow_cold | low | 422.4 | 287.0 | 3.04 | 67.7 | 0.1761 |
+| fast_hot | high | 538.4 | 352.2 | 2.67 | 57.2 | 0.1486 |
 
 ### Drift, vco_drift
 
-| Corner | Code | -40 C (MHz) | 85 C (MHz) | Drift (MHz) |
-|---|---|---|---|---|
-| typ | 32 | 383.5 | 387.7 | +4.2 |
-| slow_cold | 28 | 383.8 | 397.1 | +13.3 |
-| fast_hot | 37 | 384.2 | 375.2 | -9.0 |
+| Corner | Drift from -40 to 85 C (MHz), at most 14 | Ripple (%) |
+|---|---|---|
+| typ | +2.6 | 0.0068 |
+| slow_cold | +11.5 | 0.0027 |
+| fast_hot | -9.5 | 0.0094 |
+
+The drift is read at the code nearest 384 MHz at -40 C and mid fine control, and the ripple is the 32 MHz amplitude on the ring mirror current over its mean.
 
 ### Start-up, vco_start
 
-| Corner | Reference within 1% (ns from the ramp start) | Reference current (uA) | Kick release to tenth cycle (ns) | Kick pulse end to tenth cycle (ns) |
-|---|---|---|---|---|
-| typ | 564 | 6.92 | 26.4 | 22.2 |
-| slow_cold | 690 | 6.60 | 66.8 | 50.8 |
-| fast_hot | 500 | 7.08 | 31.3 | 24.7 |
-| typ, standard-Vt PMOS mirror | 564 | 6.94 | 27.1 | 22.0 |
-| fast_hot, standard-Vt PMOS mirror | 500 | 7.08 | 29.5 | 24.5 |
+| Corner | Reference within 1% (ns from the ramp start) | Kick release to tenth cycle (ns) |
+|---|---|---|
+| typ | 595 | 29.0 |
+| slow_cold | 721 | 82.1 |
+| fast_hot | 563 | 32.0 |
 
-The last two rows are runs of the present netlist (`signoff sim signoff/nascent_clock.toml vco_start --corner ...`); the others are of the netlist before the change of the amplifier's PMOS mirror. The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
+The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
 
 ### Reference phase step, vco_ref_step
 
@@ -162,7 +170,7 @@ The deck holds vctrl at vdd/2 and band code 32, and clocks the sampling core fro
 | Loop open (cp_en low), fast reference | 36.0 |
 | Loop closed (cp_en high), slow reference | -2.0 |
 
-The table is of the netlist before the change of the amplifier's PMOS mirror. Runs of the present netlist (`signoff sim signoff/nascent_clock.toml vco_ref_step --corner ...`) read:
+The table is of the netlist before the change of the amplifier's PMOS mirror. The clean-clone CI run of commit b0667a4 reads 3 ps with the loop closed and -0.113% at the switch-over at typ, the same as the last line marked present below. Hand runs (`signoff sim signoff/nascent_clock.toml vco_ref_step --corner ...`) read:
 
 | Corner | Loop open (ps) | Loop closed (ps) | Frequency step at the switch-over (%) |
 |---|---|---|---|
