@@ -211,7 +211,7 @@ The sampling loop's arithmetic takes the ring frequency as following vctrl at on
 | Pole and delay, vctrl to ring frequency (ns) | 2.24 and 2.17 | 1.35 and 1.68 | 3.38 and 2.50 |
 | Single-pole fit, tuning cell's current alone (ns) | 4.63 | 2.9 | 7.1 |
 
-The typ column is from `signoff sim signoff/nascent_clock.toml vco_tune_lag --corner typ` on the circuit of commit 64cf4f8 (schematic, about 6 CPU minutes a sign), and the other two from the same command on the VCO netlist of commit 9eb0cb1, which is the same. Most of the lag is the tuning cell's (a pole near 34 MHz at typ from the wide mirror devices at 7.7 uA), and the rail adds about 0.5 ns. The lag is largest at fast_hot, where the tails run on less current. The bench has no row, so CI does not run it. The note on the phase step's settling compares the loop's step predicted with this lag against the transistors.
+The typ column is from `signoff sim signoff/nascent_clock.toml vco_tune_lag --corner typ` on the circuit of commit 64cf4f8 (schematic, 2.5 minutes for the run of both signs), and the other two from the same command on the VCO netlist of commit 9eb0cb1, which is the same. Most of the lag is the tuning cell's (a pole near 34 MHz at typ from the wide mirror devices at 7.7 uA), and the rail adds about 0.5 ns. The lag is largest at fast_hot, where the tails run on less current. The bench has no row, so CI does not run it. The note on the phase step's settling compares the loop's step predicted with this lag against the transistors.
 
 ### Reference loop step, vcoref_step
 
