@@ -229,7 +229,7 @@ The figures come from the schematic, `signoff sim signoff/nascent_clock.toml vco
 
 We aimed for at most 10% of overshoot at each speed, the step of a second-order loop with the specification's 60 deg phase margin for every feedback amplifier, and at least 200 cycles to settle at the slow speed, ten times the sampling loop's settling, so that the reference's share of a phase step comes out slowly enough to be tracked. The fast loop misses the 10% at typ and fast_hot. The slow loop had not settled within the 1280 cycles read at any corner, so no settling figure is given. At typ its response rose to 1.12 of the final value near cycle 600 and then wandered between 0.96 and 1.07, and at fast_hot the response read -5.6 times the final value at the end of the run, which a linear loop cannot give, so the slow reading at fast_hot is not to be trusted until the twin's difference is understood. The slow_cold run was of an earlier version of the deck, whose fast figures were lost to a printing error. The deck holds the reference's subcircuits rather than the vco cell, so signoff would not count its figures towards a row about the vco, and it has no row yet (see Not run).
 
-We checked the fast reading against the loop's arithmetic. Per reference period the loop gain is k = Gm T / C_hold x g T / C_ref, with g the copy's transconductance. The amplifier's output current per volt is Gm = 2 / (135 kohm + 2/gm), about 12 uS at typ, because both mirrors carry the differential current to pbias. With C_hold about 3.6 pF, g = 48.5 uS (read from the step, 2.49 uA of mirror current for 1.14 mV of pbias) and C_ref about 356 fF with its switches, k is about 0.44. A discrete-time model of the loop (the amplifier integrating onto pbias, the plate charging for one period and sharing its charge with cs in the next) gives 13% overshoot and 9 cycles at k = 0.40 and 19% and 12 cycles at 0.45, against 13.7% and 10 cycles read from a hand run of the fast step at typ. The fast loop is therefore underdamped at typ, and more so at fast_hot. With the slow tails at about 3 nA, the same model gives k near 0.003, no overshoot and about 1300 cycles to 2%.
+We checked the fast reading against the loop's arithmetic. Per reference period the loop gain is k = Gm T / C_hold x g T / C_ref, with g the copy's transconductance. The amplifier's output current per volt is Gm = 2 / (135 kohm + 2/gm), about 12 uS at typ, because both mirrors carry the differential current to pbias. With C_hold about 3.6 pF, g = 48.5 uS (read from the step, 2.49 uA of mirror current for 1.14 mV of pbias) and C_ref about 356 fF with its switches, k is about 0.44. A discrete-time model of the loop (the amplifier integrating onto pbias, the plate charging for one period and sharing its charge with cs in the next), in a short script that is not kept in the project, gives 13% overshoot and 9 cycles at k = 0.40 and 19% and 12 cycles at 0.45, against 13.7% and 10 cycles read from a hand run of the fast step at typ. The fast loop is therefore underdamped at typ, and more so at fast_hot. With the slow tails at about 3 nA, the same model gives k near 0.003, no overshoot and about 1300 cycles to 2%.
 
 ### Whole circuit
 
