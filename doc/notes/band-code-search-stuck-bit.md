@@ -26,5 +26,6 @@ reading another code.
 ## Run
 
 `signoff sim signoff/nascent_clock.toml phase_step --corner slow_cold` (commit 64cf4f8
-with the fix) found code 28 at 386.885 MHz and code 29 at 384.086 MHz and took 29, the
-code the VCO sweep gives there; typ and fast_hot read code 33 (384.899 and 383.325 MHz).
+with the fix) found code 28 at 386.885 MHz and code 29 at 384.086 MHz and took 29; typ and fast_hot took
+code 33 (384.899 and 383.325 MHz). In the clean-clone CI run of commit b0667a4 the search
+took 33, 29 and 33, the codes that vco_sweep reads nearest 384 MHz at the same corners.

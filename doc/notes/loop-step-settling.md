@@ -110,18 +110,20 @@ now comes from a VCO-only binary search in the same bench (benches/band_code.sp)
 bench fails when the code's free-running frequency is more than one band step from
 384 MHz.
 
-Hand runs (`signoff sim signoff/nascent_clock.toml phase_step --corner C`, circuit of
-commit 64cf4f8, sampling core extracted, 20 ps, one thread a run):
+The clean-clone CI run of commit b0667a4 (sampling core extracted, 20 ps, one thread a
+run) read:
 
 | Corner | Code | Twin's drift before the step | Drift of the difference | Settle to 2% | Overshoot | Final shift |
 |---|---|---|---|---|---|---|
-| typ | 33 | 0.489 ps | 0.028 ps | 15 cycles | 27.53% | 49.988 ps |
+| typ | 33 | 0.489 ps | 0.024 ps | 15 cycles | 27.53% | 49.973 ps |
 | slow_cold | 29 | 0.450 ps | 0.025 ps | 15 cycles | 29.08% | 49.963 ps |
 | fast_hot | 33 | 0.025 ps | 0.014 ps | 12 cycles | 28.66% | 49.999 ps |
 
-The typ run is from the session before, on the same deck and circuit. Every step row is
-met (at most 20 cycles, at most 30%, 49 to 51 ps), but the overshoot keeps under a point
-of margin at slow_cold, and the 22% we aimed for is not reached at any corner.
+Hand runs of the same decks (`signoff sim signoff/nascent_clock.toml phase_step --corner C`)
+read the same at slow_cold and fast_hot, and at typ within 0.015 ps (49.988 ps, 0.028 ps).
+Every step row is met (at most 20 cycles, at most 30%, 49 to 51 ps), but the overshoot
+keeps under a point of margin at slow_cold, and the 22% we aimed for is not reached at any
+corner.
 
 ### Prediction with the tuning lag
 
@@ -141,7 +143,7 @@ The factors at typ were K_PD 0.3116 V/rad, Gm 103.0 uA/V, a 1.449 ns pulse 4.76 
 the sample and Kvco 60.23 MHz/V; at slow_cold 0.2197 V/rad, 103.2 uA/V, 1.790 ns, 5.51 ns
 and 66.82 MHz/V; at fast_hot 0.3724 V/rad, 112.5 uA/V, 1.266 ns, 4.58 ns and
 61.98 MHz/V. The transistors' columns are the twin readings of commit 9eb0cb1 (step at
-cycle 100) and of the hand runs above. The lag closes half of the gap at fast_hot and
+cycle 100) and of the CI run above. The lag closes half of the gap at fast_hot and
 about a third at typ and slow_cold, and the model still settles in about the same number of
 cycles as the transistors. Some 4 to 5 points of overshoot at typ and slow_cold are not
 yet accounted for. Cutting the lag waits for the core's next drawing.
