@@ -3,7 +3,7 @@
 nascent-clock is a 384 MHz clock multiplier for a microcontroller, built in SKY130 with
 1.8 V devices. It locks to the chip's 32 MHz crystal clock with no divider in the loop
 (a sub-sampling PLL), sets its own ring-VCO band at start-up with a band-search state
-machine, and works from 1.7 to 1.9 V and -40 to 85 C.
+machine (once, after reset), and works from 1.7 to 1.9 V and -40 to 85 C.
 
 ```
                50 ohm

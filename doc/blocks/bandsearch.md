@@ -25,6 +25,9 @@ count step is 4 MHz of VCO frequency, so the VCO is left within -4 to +4 MHz of
 The last decision falls 124 reference cycles after the sequencer starts, 125 after the
 first reference edge that follows rst_n. The prescaler then stops, preset falls and the
 charge-pump pulse is enabled (cp_en), and done rises.
+The code is then held, since nothing tracks the band after the search. The fine range is
+not sized for temperature and supply both moving across their ranges after the search, so
+after such a change the search must be run again by pulsing rst_n.
 
 | Port | Dir | Meaning |
 |---|---|---|
