@@ -47,6 +47,8 @@ xinvckb ck 0 0 vdd vdd ckb sky130_fd_sc_hd__inv_2
 xisop vdd 0 vco_p bufp biasp biasp isoinv
 xison vdd 0 vco_n bufn biasn biasn isoinv
 xsampler vdd 0 bufp bufn ck ckb holdp holdn sampler
+xbalancep vdd 0 bufp ckb ck balance
+xbalancen vdd 0 bufn ckb ck balance
 
 * pulse off
 vpulsein pulsein 0 0

@@ -57,6 +57,8 @@ vprobe_iso gatep feedbackp dc 0 ac 0
 iprobe_iso 0 gatep dc 0 ac 0
 xison vdd 0 vco_n bufn biasn biasn isoinv
 xsampler vdd 0 bufp bufn ck ckb holdp holdn sampler
+xbalancep vdd 0 bufp ckb ck balance
+xbalancen vdd 0 bufn ckb ck balance
 xtiacp vdd 0 holdp holdn pulse vctrl tiacp
 cwire_vco_p vco_p 0 6f
 cwire_vco_n vco_n 0 6f

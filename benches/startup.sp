@@ -39,6 +39,8 @@ cfilter vctrl 0 0.27p
 xisop vdd 0 vco_p bufp biasp biasp isoinv
 xison vdd 0 vco_n bufn biasn biasn isoinv
 xsampler vdd 0 bufp bufn ck ckb holdp holdn sampler
+xbalancep vdd 0 bufp ckb ck balance
+xbalancen vdd 0 bufn ckb ck balance
 xtiacp vdd 0 holdp holdn pulse vctrl tiacp
 
 cwire_ck ck 0 6f

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Layout of the sampling core (sscore), written to build/layout/sscore.gds."""
 
+import itertools
 import os
 import subprocess
 import sys
@@ -20,7 +21,7 @@ SIZES = {
     # isolation inverter, drawn twice
     "xrin": ("res_high_po_0p35", 0.35, 14.2, 1),
     "xcin": ("cap_mim_m3_1", 2, 2, 2),
-    "xcf": ("cap_mim_m3_1", 1.8, 1.8, 2),
+    "xcf": ("cap_mim_m3_1", 1.6, 1.6, 2),
     "xrf": ("res_high_po_0p35", 0.35, 107, 4),
     "xn": ("nfet_01v8_lvt", 1.7, 0.15, 1, 1, 1),
     "xp": ("pfet_01v8_lvt", 2.8, 0.35, 1, 1, 1),
@@ -55,7 +56,9 @@ SAME = {"xt2": "xt1", "xm2": "xm1", "xp2": "xp1", "xpd": "xpi", "xnd": "xni",
         "xdn": "xsn", "xdp": "xsp", "xb2": "xb1", "xb4": "xb3",
         "xnn": "xnp", "xpn": "xpp", "xrn": "xrp",
         "xdnp": "xnp", "xdpp": "xpp", "xdnn": "xnp", "xdpn": "xpp",
-        "xchp_b": "xchp_a", "xchn_a": "xchp_a", "xchn_b": "xchp_a"}
+        "xchp_b": "xchp_a", "xchn_a": "xchp_a", "xchn_b": "xchp_a",
+        "xrs": "xrp", "xns": "xnp", "xps": "xpp", "xdns": "xnp", "xdps": "xpp",
+        "xch_a": "xchp_a", "xch_b": "xchp_a", "xcgate": "xchp_a"}
 
 # Layers (GDS layer, datatype)
 LAYERS = {
@@ -237,7 +240,7 @@ EXIT_FAR = 2.4
 
 class Channel:
     """Horizontal met2 tracks between two rows. A track holds one net, or a tuple of
-    nets that stay on their own sides of the axis."""
+    nets whose spans along the track stay apart."""
 
     def __init__(self, canvas, top, tracks):
         self.canvas = canvas
@@ -272,11 +275,12 @@ class Channel:
         self.reach(net, x)
 
     def draw(self):
-        for first, second in self.shared:
-            if first in self.span and second in self.span:
-                low, high = sorted([self.span[first], self.span[second]])
-                if high[0] - low[1] < 1.0:
-                    raise ValueError(f"{first} and {second} meet on their shared track")
+        for nets in self.shared:
+            for first, second in itertools.combinations(nets, 2):
+                if first in self.span and second in self.span:
+                    low, high = sorted([self.span[first], self.span[second]])
+                    if high[0] - low[1] < 1.0:
+                        raise ValueError(f"{first} and {second} meet on their shared track")
         for net, (low, high) in self.span.items():
             y = self.y[net]
             self.canvas.rect("met2", low - 0.3, y - TRACK_WIDTH / 2, high + 0.3, y + TRACK_WIDTH / 2)
@@ -432,8 +436,24 @@ def build():
         part["units"] = stack_units
         part["unit_width"] = unit.width()
         canvas.rect("met3", x - unit.width() / 2, part["stack"][-1].box.bottom, x + unit.width() / 2, top_b)
+
+        # balance sampler beyond the stack's plate exits, its caps in a column at the end
+        balance, cursor = row(["xrs", "xns", "xps", "xdns", "xdps"], side,
+                              abs(x) + unit.width() / 2 + EXIT_FAR + 1.2, top_b,
+                              [0.5, 0.5, 1.5, 1.5, 1.5], bottom_y=quad_bottom)
+        part["balance_series"] = balance[0]
+        part["balance_nmos"] = balance[1:1 + units]
+        part["balance_pmos"] = balance[1 + units]
+        part["balance_dummy_nmos"] = balance[2 + units:2 + 2 * units]
+        part["balance_dummy_pmos"] = balance[-1]
+        cap = kit["xch_a"].box
+        x = side * (cursor + 1.0 + cap.width() / 2)
+        part["balance_caps"] = [Device(top, kit[name], x, top_b - cap.height() / 2 - k * (cap.height() + 0.6), side > 0)
+                                for k, name in enumerate(["xch_a", "xch_b", "xcgate"])]
+        canvas.rect("met3", x - cap.width() / 2, part["balance_caps"][-1].box.bottom, x + cap.width() / 2, top_b)
         sides[side] = part
-    bottom_b = min([quad_bottom] + [lowest(part["inverter"] + part["stack"]) for part in sides.values()])
+    bottom_b = min([quad_bottom] + [lowest(part["inverter"] + part["stack"] + part["balance_caps"])
+                                    for part in sides.values()])
 
     # resistors of the inverters above their own devices, bias resistor on the axis,
     # all standing on the channel so that the inverter nodes drop straight onto it
@@ -445,8 +465,11 @@ def build():
         pad_x = part["stack"][0].box.right + EXIT_NEAR if side > 0 else part["stack"][0].box.left - EXIT_NEAR
         part["input"] = place("xrin", pad_x, top_a, side > 0, bottom_a)
 
+    # The balance sampler lies outboard, so its series and hold nodes share the real ones'
+    # tracks and reach them in stubs of the same length.
     ch_bc = Channel(canvas, bottom_b - 0.3,
-                    [("bufp", "bufn"), ("ap", "an"), "vdd", "holdp", "vss", "holdn",
+                    [("bufp", "bufn"), ("ap", "an", "balance_ap", "balance_an"), "vdd",
+                     ("holdp", "balance_holdp", "balance_holdn"), "vss", "holdn",
                      "nb", "pulsed", "pulseb", "vctrl", "dummy", "pulse"])
 
     # row a wiring
@@ -496,6 +519,25 @@ def build():
             x, y = plate_exit(canvas, device, side, reach)
             met3_to(canvas, ch_ab, net, x, y)
         met3_to(canvas, ch_ab, "x_" + suffix, part["stack"][0].box.center().x, part["stack"][0].box.top)
+
+        # balance sampler: ck and ckb swapped on its gates
+        balance_series = part["balance_series"]
+        ch_ab.drop("buf" + suffix, balance_series.top_ends[0])
+        ch_bc.drop("balance_a" + suffix, balance_series.bottom_ends[0])
+        for strip in balance_series.ring:
+            ch_bc.drop("vss", strip)
+        pattern = ["balance_a" + suffix, "balance_hold" + suffix]
+        for unit in part["balance_nmos"]:
+            wire_mos(unit, side, ch_ab, ch_bc, "ckb", pattern, "vss")
+        wire_mos(part["balance_pmos"], side, ch_ab, ch_bc, "ck", pattern, "vdd")
+        for unit in part["balance_dummy_nmos"]:
+            wire_mos(unit, side, ch_ab, ch_bc, "vss", pattern, "vss")
+        wire_mos(part["balance_dummy_pmos"], side, ch_ab, ch_bc, "vdd", pattern, "vdd")
+        caps = part["balance_caps"]
+        for device in caps:
+            x, y = plate_exit(canvas, device, side, EXIT_NEAR)
+        met3_to(canvas, ch_bc, "balance_hold" + suffix, x, caps[0].plate.center().y)
+        met3_to(canvas, ch_bc, "vss", caps[-1].box.center().x, caps[-1].box.bottom)
 
     # transconductor NMOS right under the sampler, so the hold nodes meet the
     # interdigitated input pair (a dummy at each end) on the sampler's own tracks

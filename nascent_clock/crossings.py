@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/nascent_clock.toml"
 OUT = ROOT / "build" / "crossings"
 
-BENCHES = ["refbuf_timing", "lpf_preset", "sampler_sweep", "sscore_dc", "vco_sweep", "vco_start",
+BENCHES = ["refbuf_timing", "lpf_preset", "sampler_sweep", "sscore_dc", "sscore_load", "vco_sweep", "vco_start",
            "prescaler_div", "stability", "startup"]
 
 # every corner at both ends of the temperature and supply ranges
@@ -39,14 +39,27 @@ PASSIVES = [
 
 NAMES = {"low": ("low", "low", "res_low__cap_low"), "high": ("high", "high", "res_high__cap_high")}
 
+# each locked corner's own temperature and supply
+CORNER_POINTS = {"typ": (27, 1.8), "slow_cold": (-40, 1.7), "fast_hot": (85, 1.9)}
+
 
 def label(corner, at):
     return corner + ("_" + at.replace("=", "_").replace(",", "_") if at else "")
 
 
-def signoff_sim(bench, corner, at):
+def full_point(corner, at):
+    """`at` settings with the corner's own temperature and supply filled in, so that a
+    bench whose rows sweep them through `at` still runs once."""
+    settings = dict(setting.split("=") for setting in at.split(",")) if at else {}
+    temp, vdd = CORNER_POINTS[corner]
+    settings.setdefault("temp", str(temp))
+    settings.setdefault("vdd", str(vdd))
+    return f"temp={settings['temp']},vdd={settings['vdd']}"
+
+
+def signoff_sim(bench, corner, at, folder=""):
     """One bench at one corner and point, in a folder of its own; its exit code, output and run folder."""
-    out = OUT / "sim" / f"{bench}_{label(corner, at)}"
+    out = OUT / "sim" / f"{bench}_{label(corner, at)}{folder}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
     for setting in (at.split(",") if at else []):
         command += ["--at", setting]
@@ -73,7 +86,7 @@ def at_point(bench, corner, at):
 
 
 def swapped_point(bench, corner, at, passives):
-    code, output, source = signoff_sim(bench, corner, at)
+    code, output, source = signoff_sim(bench, corner, full_point(corner, at), f"_for_{passives}")
     title = f"## {bench} at {corner} {at or ''} with {passives} passives"
     if source is None:
         return 1, f"{title} (no deck was written)\n{output[-2000:]}\n"

@@ -32,3 +32,24 @@ xchn_a outn vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 xchn_b outn vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
 .ends sampler
+
+* One side of the sampler again, clocked in anti-phase by the parent, so that each
+* isolation inverter always drives one tracking and one holding branch. Its inverter's
+* Miller input follows the load, so without it each ring node stepped by about 1 fF
+* between track and hold and frequency-modulated the ring at the reference rate.
+.subckt balance vdd vss in ck ckb
+
+* the sampler's own series R, gate and off gates, so the branch loads bufp as a real side does
+xrs in series vss sky130_fd_pr__res_high_po w=0.69 l=4.2
+xns series ck hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps series ckb hold vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdns series vss hold vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdps series vdd hold vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* the hold halves' twins, and one more unit for the transconductor's gate and its
+* tracks on the real hold node; with 2 x 2 um here the schematic read -0.045 fF at fast_hot
+xch_a hold vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+xch_b hold vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+xcgate hold vss sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+
+.ends balance

@@ -32,3 +32,10 @@ def test_labels_of_the_crossing_points():
     assert crossings.label("slow_cold", "temp=85,vdd=1.9") == "slow_cold_temp_85_vdd_1.9"
     assert crossings.label("typ", None) == "typ"
     assert len(crossings.TEMPERATURE_AND_SUPPLY) == 12
+
+
+def test_a_point_takes_the_corner_own_temperature_and_supply():
+    assert crossings.full_point("slow_cold", None) == "temp=-40,vdd=1.7"
+    assert crossings.full_point("slow_cold", "temp=85") == "temp=85,vdd=1.7"
+    assert crossings.full_point("fast_hot", "vdd=1.7,temp=-40") == "temp=-40,vdd=1.7"
+    assert crossings.full_point("typ", None) == "temp=27,vdd=1.8"
