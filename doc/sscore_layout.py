@@ -31,7 +31,7 @@ def main():
             view.set_layer_properties(layer, props)
         layer.next()
     view.zoom_fit()
-    view.save_image(PNG, 700, 1000)
+    view.save_image(PNG, 1000, 760)
 
 
 if __name__ == "__main__":

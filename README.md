@@ -68,8 +68,8 @@ figures.
 
 ## Results
 
-The figures below come from the clean-clone run of commit b0667a4 through `.ci/run` on
-2026-12-22 (`signoff run signoff/nascent_clock.toml`, 8 cores), which ended
+The figures below come from the clean-clone run of commit 6e6eda2 through `.ci/run` on
+2026-12-23 (`signoff run signoff/nascent_clock.toml`, 8 cores), which ended
 `SIGNOFF OPEN nascent_clock (not signed off): 1 passed; open: spec` with every failed row on
 signoff/pending. In ngspice with the kit's models, the benches marked "extracted core"
 simulate the sampling core from its extracted layout (capacitance only) and every other
@@ -79,49 +79,46 @@ own rows are in signoff/blocks/ and their figures in doc/blocks/.
 
 | Figure (row) | Limit | typ | slow_cold | fast_hot | Bench | Source |
 |---|---|---|---|---|---|---|
-| Lock at the band code on pins (lock_typ), period error | at most 0.05 % | 0.00056 | | | lock_pins | extracted core |
-| Lock from reset (lock_all), period error | at most 0.05 % | 0.00074 | 0.00026 | 0.00011 | lock | extracted core |
-| Reset to lock, search included (reset_to_lock) | at most 200 cycles | 149 | 148 | 145 | lock | extracted core |
-| Locked power (power) | at most 2.5 mW | 1.61 | | | lock | extracted core |
-| Residual after the search, 3 mismatch samples (residual) | -8 to 8 MHz | -3.15 to -0.49 | 0.07 to 2.38 | -2.12 to 0.19 | mc | extracted core |
-| Reference spur, 3 mismatch samples (spur) | at most -40 dBc | -41.9 to -41.6 | -47.9 to -45.5 | -41.1 to -40.8 | mc | extracted core |
-| 50 ps phase step, settling to 2 % (step_settle) | at most 20 cycles | 15 | 15 | 12 | phase_step | extracted core |
-| 50 ps phase step, overshoot (step_overshoot) | at most 30 % | 27.5 | 29.1 | 28.7 | phase_step | extracted core |
-| 50 ps phase step, final shift (step_reading, a row of our own) | 49 to 51 ps | 49.97 | 49.96 | 50.00 | phase_step | extracted core |
+| Lock at the band code on pins (lock_typ), period error | at most 0.05 % | 0.00017 | | | lock_pins | extracted core |
+| Lock from reset (lock_all), period error | at most 0.05 % | 0.00053 | 0.00195 | 0.00017 | lock | extracted core |
+| Reset to lock, search included (reset_to_lock) | at most 200 cycles | 148 | 137 | 144 | lock | extracted core |
+| Locked power (power) | at most 2.5 mW | 1.62 | | | lock | extracted core |
+| Residual after the search, 3 mismatch samples (residual) | -8 to 8 MHz | -1.19 to -0.68 | -0.96 to 0.62 | -0.64 to -0.22 | mc | extracted core |
+| Reference spur, 3 mismatch samples (spur) | at most -40 dBc | -60.7 to -52.9 | -71.8 to -52.6 | -59.7 to -50.9 | mc | extracted core |
+| Reference spur at ff with low passives, -40 C, 1.7 V, 3 mismatch samples (spur_fast_cold, our own) | at most -40 dBc | | | -53.8 to -47.3 | mc | extracted core |
+| 50 ps phase step, settling to 2 % (step_settle) | at most 20 cycles | 15 | 16 | 13 | phase_step | extracted core |
+| 50 ps phase step, overshoot (step_overshoot) | at most 30 % | 28.2 | 28.3 | 29.0 | phase_step | extracted core |
+| 50 ps phase step, final shift (step_reading, a row of our own) | 49 to 51 ps | 49.99 | 50.01 | 50.07 | phase_step | extracted core |
 | Reference buffer loop, phase margin (refbuf_stability) | at least 60 deg | 93.6 | 91.9 | 95.6 | stability | extracted core as the load |
-| Isolation inverter loop, phase margin (isoinv_stability) | at least 60 deg | 126.2 | 123.1 | 130.2 | stability | schematic |
-| Transconductor's follower, phase margin (sscore_follower_stability, our own) | at least 60 deg | 74.4 | 76.9 | 70.2 | follower_loop | extracted core |
+| Isolation inverter loop, phase margin (isoinv_stability) | at least 60 deg | 130.9 | 128.1 | 126.4 | stability | schematic |
+| Transconductor's follower, phase margin (sscore_follower_stability, our own) | at least 60 deg | 74.5 | 77.1 | 70.4 | follower_loop | extracted core |
 | Reference buffer bias settled after the ramp (refbuf_startup) | at most 250 ns | 133 | 165 | 101 | startup | schematic |
 | Isolation inverter bias settled after the ramp (isoinv_startup) | at most 250 ns | 0 | 0 | 0 | startup | schematic |
 | In-band phase noise, jitter, model agreement | the specification's | **not built** | | | model | model |
 
 phase_step runs its deck twice side by side, once without the step, and reads the step
 from the difference, so the walk of the slowed VCO reference after the switch-over
-cancels (the twin moved 0.49, 0.45 and 0.02 ps over the 8 cycles before the step, the
-difference 0.02, 0.03 and 0.01 ps). It finds its own band code with a VCO-only search
-(codes 33, 29 and 33). The overshoot keeps under a point of margin at slow_cold, and the
+cancels (the twin moved 0.44, 1.35 and 0.01 ps over the 8 cycles before the step, the
+difference 0.008, 0.018 and 0.012 ps). It finds its own band code with a VCO-only search
+(codes 34, 29 and 33). The overshoot keeps 1.0 to 1.8 points of margin, and the
 22% we aimed for is not reached (see the note on the phase step's settling, which also
-sets the model's prediction with the VCO's tuning lag beside these figures).
+sets the model's prediction with the VCO's tuning lag beside these figures). The spur's
+stretch row (at most -50 dBc) is met at the three corners (-50.9 dBc at worst, fast_hot),
+but not at ff, -40 C and 1.7 V.
 
-The whole-circuit benches of commit d772cd1, whose figures are the same as these but for
-the phase step, were also run with the sampling core's schematic (`signoff sim
-signoff/nascent_clock.toml BENCH --corner ... --schematic`, outside CI). The
-schematic has no wiring capacitance at all, since its estimated wire loads left it when
-the layout arrived, so it is not the circuit that is built:
+The first drawn core met the spur row only because its wiring offset part of a load step
+that the ring saw between track and hold, and the core's schematic, which carries no wiring,
+missed it at every corner. The balance sampler removes that step (see the note on the spur
+from the ring's load), so mc was run again on the schematic core (`signoff sim
+signoff/nascent_clock.toml mc --corner typ,slow_cold,fast_hot --samples 3 --schematic` on
+commit 6e6eda2, outside CI, which also ran the spur_fast_cold point):
 
-| Figure (row) | typ | slow_cold | fast_hot |
-|---|---|---|---|
-| lock_typ, period error (%) | 0.00093 | | |
-| lock_all, period error (%) | 0.00037 | 0.00080 | 0.00197 |
-| reset_to_lock (cycles) | 146 | 141 | 148 |
-| power (mW) | 1.60 | | |
-| residual (MHz) | -1.72 to 0.16 | -2.23 to 0.65 | -3.07 to -1.68 |
-| spur (dBc) | **-37.8 to -36.8** | **-34.5 to -33.9** | **-40.5 to -39.3** |
+| Figure, schematic core | typ | slow_cold | fast_hot | ff, low passives, -40 C, 1.7 V |
+|---|---|---|---|---|
+| residual (MHz) | -2.50 to -1.31 | -0.45 to 0.57 | -0.70 to -0.24 | -1.76 to -0.77 |
+| spur (dBc) | -63.5 to -53.8 | -60.1 to -54.8 | -57.1 to -49.3 | -60.9 to -49.8 |
 
-Every row holds on the schematic core but the spur, which is the edges' own 32 MHz phase
-tone and misses at every corner. The extracted core meets it, with 0.8 dB to spare at
-fast_hot, on capacitance that no schematic device sets (see the note on the reference
-spur with the schematic core). phase_step was not run on the schematic core.
+lock_pins, lock and phase_step were not run on the schematic core.
 
 The VCO's band plan, drift and start-up rows, and the sampling core's rows, are given
 with their runs in doc/blocks/vco.md and doc/blocks/sscore.md. The crossings of process
@@ -132,10 +129,10 @@ not built yet and stand on signoff/pending.
 
 ## Drawn core
 
-The sampling core (the isolation inverters, the sampler and the transconductor) is the
-one drawn block. layout/sscore.py draws it on klayout.db with the kit's Magic device
+The sampling core (the isolation inverters, the sampler with its balance sampler and the
+transconductor) is the one drawn block. layout/sscore.py draws it on klayout.db with the kit's Magic device
 generators, and `make layout` writes build/layout/sscore.gds, which is never committed.
-It measures 99.7 x 119.1 um (11,875 um2). signoff/sscore.toml checks it on its own (DRC
+It measures 164.3 x 119.2 um (19,582 um2). signoff/sscore.toml checks it on its own (DRC
 in the kit's KLayout deck and in Magic, LVS in netgen, a capacitance-only extraction and
 the row sscore_charge_drawn), and every whole-circuit bench simulates its extraction.
 doc/blocks/sscore_layout.md describes the floorplan and the matching.
@@ -144,29 +141,33 @@ doc/blocks/sscore_layout.md describes the floorplan and the matching.
 
 ## CI time
 
-The clean-clone run of commit b0667a4 took 1950 s (33 minutes) on 8 cores, with nothing
+The clean-clone run of commit 6e6eda2 took 1493 s (25 minutes) on 8 cores, with nothing
 else on the machine. The table gives each bench's minutes from its run folders' file
-times. Every ngspice run takes one thread, so a run's wall time is about its CPU time,
-except phase_step's, whose step deck and twin run side by side.
+times, without the planted faults' reruns. Every ngspice run takes one thread, so a run's
+wall time is about its CPU time, except phase_step's, whose step deck and twin run side by
+side.
 
 | Bench | Runs | Minutes, all runs | Minutes, longest run |
 |---|---|---|---|
-| mc | 9 | 65 | 8.2 |
-| phase_step | 3 searches, 6 step runs | 72 (38 wall) | 11.7 |
-| vco_sweep | 15 | 52 | 4.3 |
-| lock | 3 | 25 | 8.2 |
-| pulse_crossing | 12 | 23 | 2.1 |
-| vco_passives | 3 | 12 | 5.7 |
-| vco_ref_step, vco_drift, vco_start | 7 | 18 | 6.6 |
-| lock_pins | 1 | 3.2 | 3.2 |
-| the other 9 benches | 27 | 6 | 0.6 |
-| All | 80 runs | about 276 | |
+| mc | 12 | 59 | 5.6 |
+| phase_step | 3 searches, 6 step runs | 40 (22 wall) | 6.5 |
+| vco_sweep | 15 | 27 | 2.3 |
+| lock | 3 | 19 | 6.5 |
+| pulse_crossing | 12 | 15 | 1.2 |
+| vco_ref_step, vco_drift, vco_start | 7 | 9.4 | 3.7 |
+| vco_passives | 3 | 6.2 | 3.1 |
+| sscore_load | 30 | 3.9 | 0.1 |
+| lock_pins | 1 | 2.8 | 2.8 |
+| the other 9 benches | 27 | 3.9 | 0.4 |
+| All | 113 runs | about 187 | |
 
-Nearly the same work took 584 CPU minutes (76 wall minutes) in the clean-clone run of
-commit 26396d8 on an earlier machine, without the twin, and the landing CI of commit
-64cf4f8 took 97 minutes, so the time depends much on the machine, and a slower one may
-still take over an hour. The document on
-bench cost has the cuts, how each was checked, and the step-size studies.
+The clean-clone run of commit b0667a4 took 33 minutes and about 276 CPU minutes for 80
+runs, the same benches but for sscore_load and spur_fast_cold's three mc runs, on a machine
+of the same kind. Nearly the same work took 584 CPU minutes (76 wall minutes) in the
+clean-clone run of commit 26396d8 on an earlier machine, without the twin, and the landing
+CI of commit 64cf4f8 took 97 minutes, so the time depends much on the machine, and a slower
+one may still take over an hour. The document on bench cost has the cuts, how each was
+checked, and the step-size studies.
 
 ## Layout of the repository
 

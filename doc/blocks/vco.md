@@ -81,28 +81,28 @@ Two ways were open: C_ref built of bank units, or large plates. With the kit's M
 
 ### The plan, case by case
 
-The extremes are the transistors against the opposite passives, which the vco_passives command bench runs: slow_cold transistors with low passives have the lowest f(0), and fast_hot transistors with high passives the lowest f(63) relative to f(0). Every figure below is from the schematic, 50 ps maximum time step, each frequency read over one reference period.
+The extremes are the transistors against the opposite passives, which the vco_passives command bench runs: slow_cold transistors with low passives have the lowest f(0), and fast_hot transistors with high passives the lowest f(63) relative to f(0). Every figure below is from the schematic, 50 ps maximum time step, each frequency read over one reference period, in the clean-clone CI run of commit 6e6eda2 (vco_passives and vco_sweep).
 
 | Figure | slow_cold, low passives | typ | fast_hot, high passives |
 |---|---|---|---|
-| f(0) (MHz) | 420.2 | 487.4 | 534.0 |
-| f(63) (MHz) | 285.2 | 323.6 | 349.2 |
-| Bank ratio f(0)/f(63) | 1.473 | 1.506 | 1.529 |
-| u = (f(0)/f(63) - 1)/63 | 0.00751 | 0.00803 | 0.00840 |
-| Mean step at 408 MHz, 408^2 * u / f(0) (MHz) | 2.98 | 2.74 | 2.62 |
-| Largest step read inside 360 to 408 MHz (MHz) | 3.20 | 3.03 | 2.59 |
+| f(0) (MHz) | 423.9 | 489.1 | 538.4 |
+| f(63) (MHz) | 288.2 | 325.7 | 352.7 |
+| Bank ratio f(0)/f(63) | 1.471 | 1.502 | 1.527 |
+| u = (f(0)/f(63) - 1)/63 | 0.00747 | 0.00796 | 0.00836 |
+| Mean step at 408 MHz, 408^2 * u / f(0) (MHz) | 2.94 | 2.71 | 2.58 |
+| Largest step read inside 360 to 408 MHz (MHz) | 3.16 | 3.23 | 2.74 |
 
-f(0) spreads by a factor of 1.271 from the slow end to the fast end. To cover 408 MHz at the slow end and 360 MHz at the fast end, f(0)/f(63) at fast_hot with high passives must therefore be at least 408 x 1.271 / 360 = 1.440, and it is 1.529. Both ends now hold with more than 10 MHz to spare (f(0) 420.2 MHz against 408, f(63) 349.2 MHz against 360). The largest step read is within about 10% of the mean step at 408 MHz at each extreme, which is what is left of the bank's bit errors. The largest step of all the runs, 3.89 MHz, is at slow_cold, -40 C and 1.9 V, where the high passives make the bank strongest (f(0)/f(63) = 1.70) and the supply pushes f(0) up to 518 MHz. Every step stays under the 4 MHz that the band search's count quantum assumes, so the search's residual after the last count is at most half a step, about 2 MHz, inside the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
+f(0) spreads by a factor of 1.270 from the slow end to the fast end. To cover 408 MHz at the slow end and 360 MHz at the fast end, f(0)/f(63) at fast_hot with high passives must therefore be at least 408 x 1.270 / 360 = 1.439, and it is 1.527. Both ends hold, f(0) with 15.9 MHz to spare (423.9 MHz against 408) and f(63) with 7.3 MHz (352.7 MHz against 360). The largest step read is 6 to 19% above the mean step at 408 MHz, which is what is left of the bank's bit errors. Most of it is bit 0, whose steps alternate with those of the carries into bit 1: at slow_cold the steps of codes 20 to 29 read 2.6 to 3.1 MHz where bit 0 turns on and 3.6 to 3.9 MHz where it turns off, so bit 0 weighs about 0.43 of bit 1 there, against about 0.47 with the sampling core before its balance sampler (vco_sweep at slow_cold on commits 4d5a66e and 6e6eda2, with the per-code frequencies printed from copies of their decks). The largest step of all the runs, 3.88 MHz, is at slow_cold itself (-40 C and 1.7 V), where the high passives make the bank strongest (f(0)/f(63) = 1.66). Every step stays under the 4 MHz that the band search's count quantum assumes, so the search's residual after the last count is at most half a step, about 2 MHz, inside the plan's -4 to +4 MHz before mismatch (mc judges it with mismatch).
 
 ### Ripple and Kvco/f
 
-The 32 MHz ripple on the ring mirror current is read in vco_sweep with cp_en low, where the loop is fast. It is at most 0.0138% in the runs above, against 0.02%. With cp_en high the amplifier's output current per volt of error is about 100 times smaller, so the ripple that it injects into pbias falls with it. The switching of the plates and the cascode drivers, the other source, does not change with cp_en. The slow mode's ripple was not read as a figure.
+The 32 MHz ripple on the ring mirror current is read in vco_sweep with cp_en low, where the loop is fast. It is at most 0.0133% in the runs above, against 0.02%. With cp_en high the amplifier's output current per volt of error is about 100 times smaller, so the ripple that it injects into pbias falls with it. The switching of the plates and the cascode drivers, the other source, does not change with cp_en. The slow mode's ripple was not read as a figure.
 
-Kvco/f at the code nearest 384 MHz stays between 0.1481 and 0.1762/V in the runs above, against 0.1329 to 0.1797/V. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f). The degeneration of the tuning pair is 82 kohm, 5% more than before, so that slow_cold with low passives keeps about 2% of margin.
+Kvco/f at the code nearest 384 MHz stays between 0.1462 and 0.1778/V in the runs above, against 0.1329 to 0.1797/V. The tuning cell holds the share of current per volt, and the remaining spread is the ring's own current exponent, which is higher where the transistors are slow and cold (see the note on Kvco/f). The degeneration of the tuning pair is 82 kohm, 5% more than before, so that slow_cold with low passives keeps some margin (1.1% in the CI run of commit 6e6eda2).
 
 ### Temperature drift
 
-V_ref rises about 0.17%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +4.2 MHz at typ, +13.3 MHz at slow_cold, -9.0 MHz at fast_hot, against 14 MHz.
+V_ref rises about 0.17%/K, so the ring current rises with temperature by about what the ring loses. At the code nearest 384 MHz at -40 C and mid control, vco_drift reads +2.9 MHz at typ, +11.6 MHz at slow_cold, -9.8 MHz at fast_hot, against 14 MHz (the same CI run).
 
 ### Supply pushing
 
@@ -110,25 +110,25 @@ Across the crossings at typ, -40 C, f(0) moves by 22.7 (484.0 to 506.7) MHz betw
 
 ## Results
 
-Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. cp_en is low in every bench but vco_ref_step and vco_close_drift. In signoff's runs the sampling core is its extracted layout. The tables of the band plan, the passives, the drift and the start-up are from the clean-clone CI run of commit b0667a4.
+Every figure below comes from the schematic (spice/vco.spice, spice/vcoref.spice and spice/bandbank.spice), simulated with `signoff sim` at the named corner and crossing, with a 50 ps maximum time step. The benches drive ref_clk from an instance of the reference buffer fed a 32 MHz sine through 50 ohm, load vco_p and vco_n with an instance of the sampling core (clocked by that buffer's ck and ckb, its charge pump held off), load clk_out with 100 fF and pre_clk with the stopped prescaler, and ramp the supply from 0 in 100 ns. cp_en is low in every bench but vco_ref_step and vco_close_drift. In signoff's runs the sampling core is its extracted layout. The tables of the band plan, the passives, the drift and the start-up are from the clean-clone CI run of commit 6e6eda2, whose sampling core has the balance sampler.
 
 ### Band plan, vco_sweep
 
 | Corner, crossing | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Kvco (MHz/V) | Kvco/f (1/V) |
 |---|---|---|---|---|---|
-| typ, 27 C, 1.8 V | 488.4 | 325.1 | 2.85 | 60.2 | 0.1565 |
-| typ, -40 C, 1.7 V | 486.3 | 312.1 | 3.57 | 62.9 | 0.1641 |
-| typ, -40 C, 1.9 V | 509.9 | 326.0 | 3.04 | 56.7 | 0.1478 |
-| typ, 85 C, 1.7 V | 473.0 | 324.7 | 2.85 | 62.0 | 0.1612 |
-| typ, 85 C, 1.9 V | 488.5 | 334.8 | 2.94 | 59.4 | 0.1552 |
-| slow_cold, -40 C, 1.7 V | 500.9 | 300.4 | 3.53 | 66.8 | 0.1740 |
-| slow_cold, -40 C, 1.9 V | 519.7 | 305.5 | 3.57 | 57.9 | 0.1512 |
-| slow_cold, 85 C, 1.7 V | 495.8 | 319.9 | 3.62 | 63.0 | 0.1637 |
-| slow_cold, 85 C, 1.9 V | 511.5 | 325.8 | 3.16 | 57.2 | 0.1488 |
-| fast_hot, -40 C, 1.7 V | 466.5 | 322.4 | 2.80 | 61.5 | 0.1599 |
-| fast_hot, -40 C, 1.9 V | 484.7 | 336.9 | 2.55 | 57.2 | 0.1491 |
-| fast_hot, 85 C, 1.7 V | 442.2 | 325.2 | 2.49 | 65.9 | 0.1714 |
-| fast_hot, 85 C, 1.9 V | 455.8 | 335.6 | 2.38 | 62.0 | 0.1617 |
+| typ, 27 C, 1.8 V | 489.1 | 325.7 | 3.23 | 59.7 | 0.1558 |
+| typ, -40 C, 1.7 V | 487.3 | 313.2 | 3.23 | 62.7 | 0.1632 |
+| typ, -40 C, 1.9 V | 510.8 | 326.6 | 3.20 | 56.2 | 0.1462 |
+| typ, 85 C, 1.7 V | 473.5 | 325.6 | 2.82 | 61.1 | 0.1595 |
+| typ, 85 C, 1.9 V | 489.1 | 335.5 | 2.75 | 59.3 | 0.1545 |
+| slow_cold, -40 C, 1.7 V | 501.1 | 301.7 | 3.88 | 66.9 | 0.1736 |
+| slow_cold, -40 C, 1.9 V | 520.1 | 306.7 | 3.78 | 56.6 | 0.1476 |
+| slow_cold, 85 C, 1.7 V | 495.7 | 320.7 | 3.56 | 62.2 | 0.1616 |
+| slow_cold, 85 C, 1.9 V | 511.5 | 326.6 | 3.08 | 57.4 | 0.1492 |
+| fast_hot, -40 C, 1.7 V | 467.8 | 323.2 | 2.81 | 61.8 | 0.1612 |
+| fast_hot, -40 C, 1.9 V | 486.0 | 337.7 | 2.60 | 57.3 | 0.1490 |
+| fast_hot, 85 C, 1.7 V | 443.0 | 326.2 | 2.54 | 66.2 | 0.1727 |
+| fast_hot, 85 C, 1.9 V | 456.5 | 336.6 | 2.54 | 62.6 | 0.1629 |
 
 The slow_cold corner itself is -40 C and 1.7 V, and fast_hot is 85 C and 1.9 V. Each crossing is a row of its own through `at`. The ring draws 0.848 mW at typ, where its power row is judged.
 
@@ -136,18 +136,18 @@ The slow_cold corner itself is -40 C and 1.7 V, and fast_hot is 85 C and 1.9 V. 
 
 | Transistors (corner) | Passives | f(0) (MHz) | f(63) (MHz) | Largest step (MHz) | Kvco (MHz/V) | Kvco/f (1/V) |
 |---|---|---|---|---|---|---|
-| typ | low | 449.9 | 317.5 | 2.87 | 60.6 | 0.1583 |
-| typ | high | 529.4 | 329.3 | 3.16 | 59.8 | 0.1560 |
-| slow_cold | low | 422.4 | 287.0 | 3.04 | 67.7 | 0.1761 |
-| fast_hot | high | 538.4 | 352.2 | 2.67 | 57.2 | 0.1486 |
+| typ | low | 451.1 | 318.3 | 2.95 | 59.6 | 0.1552 |
+| typ | high | 529.5 | 330.3 | 3.23 | 59.6 | 0.1553 |
+| slow_cold | low | 423.9 | 288.2 | 3.16 | 68.2 | 0.1777 |
+| fast_hot | high | 538.4 | 352.7 | 2.74 | 58.7 | 0.1525 |
 
 ### Drift, vco_drift
 
 | Corner | Drift from -40 to 85 C (MHz), at most 14 | Ripple (%) |
 |---|---|---|
-| typ | +2.6 | 0.0068 |
-| slow_cold | +11.5 | 0.0027 |
-| fast_hot | -9.5 | 0.0094 |
+| typ | +2.9 | 0.0062 |
+| slow_cold | +11.6 | 0.0015 |
+| fast_hot | -9.8 | 0.0099 |
 
 The drift is read at the code nearest 384 MHz at -40 C and mid fine control, and the ripple is the 32 MHz amplitude on the ring mirror current over its mean.
 
@@ -155,9 +155,9 @@ The drift is read at the code nearest 384 MHz at -40 C and mid fine control, and
 
 | Corner | Reference within 1% (ns from the ramp start) | Kick release to tenth cycle (ns) |
 |---|---|---|
-| typ | 595 | 29.0 |
-| slow_cold | 721 | 82.1 |
-| fast_hot | 563 | 32.0 |
+| typ | 595 | 31.1 |
+| slow_cold | 721 | 81.9 |
+| fast_hot | 563 | 33.4 |
 
 The reference current is read on the copy that charges C_ref, averaged over each reference period from the first rising ref_clk edge. It has settled at the start of the first period from which every later one stays within 1% of the mean of the last four. The band search's first count window starts 3 + WAIT reference cycles after rst_n, and the whole-circuit benches release rst_n at 300 ns, so with WAIT = 16 the first window opens at 894 ns.
 
@@ -170,7 +170,7 @@ The deck holds vctrl at vdd/2 and band code 32, and clocks the sampling core fro
 | Loop open (cp_en low), fast reference | 36.0 |
 | Loop closed (cp_en high), slow reference | -2.0 |
 
-The table is of the netlist before the change of the amplifier's PMOS mirror. The clean-clone CI run of commit b0667a4 reads 3 ps with the loop closed and -0.113% at the switch-over at typ, the same as the last line marked present below. Hand runs (`signoff sim signoff/nascent_clock.toml vco_ref_step --corner ...`) read:
+The table is of the netlist before the change of the amplifier's PMOS mirror. The clean-clone CI run of commit 6e6eda2 reads 0 ps with the loop closed (to the picosecond), 32 ps with it open and -0.118% at the switch-over at typ. The run of commit b0667a4, before the balance sampler, read 3 ps and -0.113%, the same as the last line marked present below. Hand runs (`signoff sim signoff/nascent_clock.toml vco_ref_step --corner ...`) read:
 
 | Corner | Loop open (ps) | Loop closed (ps) | Frequency step at the switch-over (%) |
 |---|---|---|---|
