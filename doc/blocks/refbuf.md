@@ -8,7 +8,7 @@ The pin sees a 1.0 Vpp open-circuit sine from a 50 ohm source. A 1 pF MIM capaci
 
 The coupling network sets the loop's dominant pole near 2 MHz (75 kohm with 1 pF), far below the inverter's own output pole, so the bias loop behaves like a single-pole loop. We picked 75 ns for that time constant rather than a longer one because start-up with the sine present is the slow case: while the inverter is saturated the loop only has a gain of about 1.2 for the average bias, and with 150 ns the bias took about 300 ns after the supply ramp to settle within 10 mV.
 
-A squaring inverter produces ref, high during the reference's positive half. The sampler needs complementary clocks that cross at the sampling instant, the reference's rising edge. ck (high for track) is made by an always-on pass gate and one inverter, ckb by two inverters, so both paths have a similar delay from ref. A weak cross-coupled inverter pair between ck and ckb pulls the two crossings together. The pass gate is 5 um on both sides because a narrower one was the part that slowed down most at slow_cold. ref_clk comes from a small inverter on refb.
+A squaring inverter produces ref, high during the reference's positive half. The sampler needs complementary clocks that cross at the sampling instant, the reference's rising edge. ck (high for track) is made by an always-on pass gate and one inverter, ckb by two inverters, so both paths have a similar delay from ref. A weak cross-coupled inverter pair between ck and ckb pulls the two crossings together. The sampler and its balance sampler put two NMOS and two PMOS switch gates on each clock, so the last inverters of ck and ckb are the same size (2.5 um / 5 um). The pass gate is 5 um on both sides because a narrower one was the part that slowed down most at slow_cold. ref_clk comes from a small inverter on refb.
 
 ### Pulse generator
 
@@ -37,18 +37,18 @@ The width stage charges node late through 14 kohm into 100 fF (the hold capacito
 
 ## Results
 
-All figures come from the schematic, in the testbench refbuf_timing run with `signoff sim` at the named corner. The testbench drives the pin from the 50 ohm sine and loads ck, ckb and pulse with an instance of the sampling core (sscore), whose ring nodes are driven ring-like (0 to 0.9 V through 2 kohm) and whose vctrl is held at vdd/2 through 37 kohm with 0.27 pF, like the loop filter. ref_clk drives the band search's sky130_fd_sc_hd__buf_1 and a 0.42 um / 0.84 um inverter, the load of the VCO's reference clock. Every net carries its wire capacitance. cp_en comes from a sky130_fd_sc_hd__buf_1 and rises in cycle 3. The timing is read in cycle 7. ck_skew_ps is ckb rising minus ck falling at vdd/2, and pulse_delay_ns is counted from the midpoint of those two crossings. ref_clk_delay_ns is counted from the pin's rising zero crossing.
+All figures come from the schematic, in the testbench refbuf_timing at the named corner, in the clean-clone CI run of commit 6e6eda2. The testbench drives the pin from the 50 ohm sine and loads ck, ckb and pulse with an instance of the sampling core (sscore), whose ring nodes are driven ring-like (0 to 0.9 V through 2 kohm) and whose vctrl is held at vdd/2 through 37 kohm with 0.27 pF, like the loop filter. ref_clk drives the band search's sky130_fd_sc_hd__buf_1 and a 0.42 um / 0.84 um inverter, the load of the VCO's reference clock. Every net carries its wire capacitance. cp_en comes from a sky130_fd_sc_hd__buf_1 and rises in cycle 3. The timing is read in cycle 7. ck_skew_ps is ckb rising minus ck falling at vdd/2, and pulse_delay_ns is counted from the midpoint of those two crossings. ref_clk_delay_ns is counted from the pin's rising zero crossing.
 
 | Figure | Limit | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| ck_skew_ps | -20 to 20 | -4.1 | -14.4 | -5.3 |
-| pulse_delay_ns | 4 to 6 | 4.75 | 5.50 | 4.57 |
+| ck_skew_ps | -20 to 20 | 3.6 | 5.5 | -4.9 |
+| pulse_delay_ns | 4 to 6 | 4.76 | 5.51 | 4.57 |
 | pulse_width_ns | 1.1 to 1.9 | 1.45 | 1.79 | 1.27 |
-| ref_clk_delay_ns | | -0.54 | 0.44 | -0.98 |
-| power_mw | 0.30 at typ | 0.097 | 0.066 | 0.204 |
+| ref_clk_delay_ns | | -0.53 | 0.45 | -0.97 |
+| power_mw | 0.30 at typ | 0.109 | 0.076 | 0.218 |
 | pulse_off | 1 | 1 | 1 | 1 |
 
-The testbench takes 14 to 16 CPU seconds a corner. The core's lvt 8 um gates load ck and ckb more than the first cut's look-alike load did, and the skew at slow_cold moved from -8.3 to -14.4 ps.
+The testbench takes about 14 seconds a corner. The core's lvt 8 um gates load ck and ckb more than the first cut's look-alike load did, and the skew at slow_cold moved from -8.3 to -14.4 ps. The balance sampler then added two gates and a longer track to each clock, and with the first cut's 2 um / 4 um ck inverter the skew read -14.7, -12.3 and -21.7 ps (typ, slow_cold, fast_hot), so that inverter now matches ckb's.
 
 ### At the crossings
 
@@ -56,20 +56,20 @@ The delay and the width leave their windows where temperature crosses the proces
 
 | Corner | Point | pulse_delay_ns | pulse_width_ns | pulse_end_margin_ns |
 |---|---|---|---|---|
-| typ | -40 C, 1.7 V | 4.30 | 1.41 | 10.04 |
-| typ | -40 C, 1.9 V | 4.17 | 1.31 | 10.47 |
-| typ | 85 C, 1.7 V | 5.39 | 1.61 | 8.35 |
+| typ | -40 C, 1.7 V | 4.32 | 1.41 | 10.02 |
+| typ | -40 C, 1.9 V | 4.18 | 1.31 | 10.46 |
+| typ | 85 C, 1.7 V | 5.40 | 1.60 | 8.35 |
 | typ | 85 C, 1.9 V | 5.46 | 1.56 | 8.52 |
-| slow_cold | -40 C, 1.7 V | 5.50 | 1.79 | 8.48 |
-| slow_cold | -40 C, 1.9 V | 5.04 | 1.61 | 9.25 |
-| slow_cold | 85 C, 1.7 V | 6.39 | 1.94 | 7.02 |
-| slow_cold | 85 C, 1.9 V | 6.41 | 1.88 | 7.22 |
-| fast_hot | -40 C, 1.7 V | 3.43 | 1.10 | 11.22 |
-| fast_hot | -40 C, 1.9 V | 3.46 | 1.06 | 11.49 |
-| fast_hot | 85 C, 1.7 V | 4.50 | 1.30 | 9.55 |
-| fast_hot | 85 C, 1.9 V | 4.57 | 1.26 | 9.77 |
+| slow_cold | -40 C, 1.7 V | 5.51 | 1.79 | 8.46 |
+| slow_cold | -40 C, 1.9 V | 5.05 | 1.61 | 9.24 |
+| slow_cold | 85 C, 1.7 V | 6.40 | 1.94 | 7.02 |
+| slow_cold | 85 C, 1.9 V | 6.42 | 1.88 | 7.21 |
+| fast_hot | -40 C, 1.7 V | 3.44 | 1.10 | 11.20 |
+| fast_hot | -40 C, 1.9 V | 3.46 | 1.05 | 11.48 |
+| fast_hot | 85 C, 1.7 V | 4.51 | 1.30 | 9.55 |
+| fast_hot | 85 C, 1.9 V | 4.57 | 1.27 | 9.77 |
 
-pulse_end_margin_ns (row refbuf_pulse_end, at least 5 ns) is the time from the pulse's fall to the next track phase, the midpoint of ck rising and ckb falling. The loop-gain factor stays within 0.85 to 1.12 at all twelve points, because the sampler's R_s * C_hold moves with the width.
+pulse_end_margin_ns (row refbuf_pulse_end, at least 5 ns) is the time from the pulse's fall to the next track phase, the midpoint of ck rising and ckb falling. The loop-gain factor stays within 0.89 to 1.15 at all twelve points, because the sampler's R_s * C_hold moves with the width. These figures are from the same CI run.
 
 ### Stability and start-up
 
@@ -87,7 +87,7 @@ The startup bench ramps the supply from zero in 100 ns with the sine running fro
 | refbuf_settle_ns | startup | at most 250 | 133 | 165 | 101 |
 | refbuf_bias_v | startup | | 0.878 | 0.793 | 0.948 |
 
-The loop has one pole, from the 75 kohm and the 1 pF on the bias node, so closed, the transfer from the pin to the bias node is a high-pass whose corner is that pole times one plus the low-frequency loop gain. The stability bench reads the pole from the loop gain (where it has fallen by 3 dB) and compares the corner it predicts with a closed-loop AC run of the same circuit with the probes at zero. At typ the loop gain of 11.7 and its pole at 1.52 MHz predict 19.23 MHz, and the closed loop's corner is 19.04 MHz, 1% apart. At slow_cold and fast_hot they agree within 2.2% and 0.2%. The stability bench takes about 2.7 CPU seconds a corner and the startup bench about 8.5.
+The loop has one pole, from the 75 kohm and the 1 pF on the bias node, so closed, the transfer from the pin to the bias node is a high-pass whose corner is that pole times one plus the low-frequency loop gain. The stability bench reads the pole from the loop gain (where it has fallen by 3 dB) and compares the corner it predicts with a closed-loop AC run of the same circuit with the probes at zero. At typ the loop gain of 11.7 and its pole at 1.52 MHz predict 19.23 MHz, and the closed loop's corner is 19.04 MHz, 1% apart. At slow_cold and fast_hot they agree within 2.2% and 0.2%. The stability bench took 1.2 to 1.9 seconds a corner and the startup bench 5 to 7 in the clean-clone CI run of commit 6e6eda2.
 
 ### Other runs
 
@@ -98,7 +98,7 @@ These were run once and are not part of CI.
 | refbuf_timing of the first cut, 5 mismatch samples at typ (range), look-alike load | -1.4 to 8.9 | 4.65 to 4.83 | 1.41 to 1.46 |
 | refbuf_timing of the first cut, fast_hot at 1.7 V, look-alike load | 0.1 | 4.51 | 1.30 |
 
-Not run yet: mismatch samples with the real load, and the crossings of transistors against the opposite passives.
+Not run yet: mismatch samples with the real load. The crossings of transistors against the opposite passives are in the document on corner crossings.
 
 ### Planted fault
 

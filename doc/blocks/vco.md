@@ -279,6 +279,6 @@ Reading every frequency over a whole reference period made a vco_sweep run end a
 - vco_tune_lag in CI. It has no row, and its figures above are hand runs.
 - vcoref_step with a slow window long enough to settle (1280 cycles was too short at every corner), its fast figures at slow_cold, and a deck that instantiates the vco cell itself, which a row about the vco needs.
 - Mismatch. The VCO rows run without it. With mismatch the reference current keeps creeping after the loop closes, for longer than the whole-circuit benches read. The sampling loop tracks it, so the period stays locked, but vctrl does not settle within 5 mV in that time.
-- vco_drift at the supply crossings, and vco_start at any crossing.
+- vco_drift at the supply crossings. vco_start ran once at the crossings outside CI (see the document on corner crossings).
 - vco_codes (all 64 codes after the reference has settled), which no row reads.
 - Phase noise of the ring and the reference's own noise for the model.
